@@ -9,16 +9,19 @@ vclk  sclk  0 pulse(0 {vlogic} 50n 1n 1n 49n 100n)
 vrst  srst  0 pwl(0 0 200n 0 201n {vlogic})
 ven   sen   0 pwl(0 0 500n 0 501n {vlogic})
 vskp  sskip 0 0
-vset  iset  0 pwl(0 100u 4u 100u 4.2u 1m 5u 1m 5.2u 5m 6.5u 5m)
+vset  iset  0 pwl(0 100u 4.6u 100u 4.8u 1m 5.6u 1m 5.8u 5m 7.1u 5m)
 bload vout  0 i = v(iset)*min(1, max(v(vout), 0)/0.3)
 
 .control
-tran 2n 6.5u
-meas tran v01  avg v(vout) from=3.7u to=4u
-meas tran v1   avg v(vout) from=4.7u to=5u
-meas tran v5   avg v(vout) from=6.2u to=6.5u
-meas tran vpk  max v(vout) from=0.5u to=4u
+tran 2n 7.1u
+meas tran v01  avg v(vout) from=4.3u to=4.6u
+meas tran v1   avg v(vout) from=5.3u to=5.6u
+meas tran v5   avg v(vout) from=6.8u to=7.1u
+meas tran vpk  max v(vout) from=0.5u to=4.6u
 meas tran tready when v(ready)={vlogic/2} rise=1
+meas tran vready find v(vout) at=tready
+let error_after = abs(v(vout) - v01)
+meas tran worst_after max error_after from=tready to=4.6u
 let e01 = 1000*(v01 - 1.8)
 let e1  = 1000*(v1  - 1.8)
 let e5  = 1000*(v5  - 1.8)
@@ -32,5 +35,7 @@ end
 let vout_error_mv = worst
 let vout_peak_v = vpk
 let ready_us = tready*1e6 - 0.5
-print vout_error_mv vout_peak_v ready_us e01 e1 e5
+let vout_ready_error_mv = 1000*(vready - v01)
+let vout_after_ready_mv = 1000*worst_after
+print vout_error_mv vout_peak_v ready_us vout_ready_error_mv vout_after_ready_mv e01 e1 e5
 .endc

@@ -12,10 +12,10 @@ ven   sen   0 pwl(0 0 500n 0 501n {vlogic} 4.5u {vlogic} 4.501u 0 5u 0 5.001u {v
 vskp  sskip 0 0
 
 .control
-tran 2n 9.5u
+tran 2n 10.1u
 meas tran vgap find v(vout) at=5u
-meas tran vpk  max v(vout) from=5u to=9.5u
-meas tran vend avg v(vout) from=9u to=9.5u
+meas tran vpk  max v(vout) from=5u to=10.1u
+meas tran vend avg v(vout) from=9.6u to=10.1u
 let vout_at_enable_v = vgap
 let vout_peak_v = vpk
 let vout_error_mv = 1000*(vend - 1.8)

@@ -29,6 +29,14 @@ ibrk1 0     y1    dc 0 ac {t1_i}
 
 .control
 set wr_singlescale
+
+* gains from the input pair to n1 and n2 at 1 mHz, below the Miller loops
+ac lin 1 1m 1m
+let input = v(xdut.xcore.inp) - v(xdut.xcore.inm)
+let stage1_gain_db = db(v(xdut.xcore.n1)/input)
+let to_n2_db = db(v(xdut.n2)/input)
+print stage1_gain_db to_n2_db
+
 * global loop, everything closed
 ac dec 40 100 300meg
 let vx = v(vsense)

@@ -1,5 +1,5 @@
 * quiescent: supply current after release with no load and the clock stopped
-* The clock stops at 4 us, after ready, and the supply current is averaged
+* The clock stops at 4.5 us, after ready, and the supply current is averaged
 * once the regulator has settled. The bench's 1 uA bias comes from vin and
 * is counted where it enters the IP.
 .include ../netlist/rimreg.sp
@@ -8,7 +8,7 @@
 xdut  vin 0 vlogic vout vref ibias en cal_skip clk rst_n ready c5 c4 c3 c2 c1 c0 rimreg
 
 vraw  sraw  0 pulse(0 {vlogic} 50n 1n 1n 49n 100n)
-bclk  sclk  0 v = time < 4u ? v(sraw) : 0
+bclk  sclk  0 v = time < 4.5u ? v(sraw) : 0
 vrst  srst  0 pwl(0 0 200n 0 201n {vlogic})
 ven   sen   0 pwl(0 0 500n 0 501n {vlogic})
 vskp  sskip 0 0

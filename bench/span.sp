@@ -21,8 +21,8 @@ vmgb  mgb   0     {vdd*(1-span_code_mag)}
 vhf   hf    0     {vdd*span_code_half}
 vhfb  hfb   0     {vdd*(1-span_code_half)}
 
-xbias ibias hi vin 0 itail idac ipark rimreg_bias
-xcore vin 0 vref div 0 0 n2 itail idac ipark
+xbias ibias hi hi vin 0 itail idac ipark icas rimreg_bias
+xcore vin 0 vref 0 div 0 0 n2 itail idac ipark icas
 +     hi 0 0 hi 0 hi 0 hi hi 0 hi 0 0 hi
 +     sg sgb mg mgb mg mgb mg mgb mg mgb mg mgb hf hfb rimreg_core
 xpass vin 0 n2 vout hi 0 hi rimreg_pass
@@ -48,12 +48,12 @@ foreach setting 0 1 2
     alterparam span_code_half=1
   end
   reset
-  dc vdiv 1.1 1.3 0.002
+  dc vdiv 1.1 1.3 0.004
   meas dc vcoarse when v(xcore.n1)=v(xcore.d1)
-  let lo = vcoarse - 0.003
-  let hi = vcoarse + 0.003
+  let lo = vcoarse - 0.004
+  let hi = vcoarse + 0.004
   reset
-  dc vdiv $&lo $&hi 0.00002
+  dc vdiv $&lo $&hi 0.0002
   meas dc vbal when v(xcore.n1)=v(xcore.d1)
   let offs[k] = 1000*(vbal - 1.2)
   let k = k + 1

@@ -1,16 +1,24 @@
-* trim: input offset before and after the search, and the output at 1 mA
+* trim: input offset before and after the search, the output at 1 mA, and the stage-1 balance
 .include ../netlist/rimreg.sp
 .include env.sp
 .include trim_setup.sp
 
 .control
-tran 2n 7u
+tran 2n 9.3u
 let diff = v(xdut.xana.xcore.inp) - v(xdut.xana.xcore.inm)
-meas tran offb avg diff from=2.6u to=3u
-meas tran offa avg diff from=6.6u to=7u
-meas tran vreg avg v(vout) from=6.6u to=7u
+let stage1 = v(xdut.xana.xcore.n1) - v(xdut.xana.xcore.d1)
+meas tran offb avg diff from=2.9u to=3.2u
+meas tran offa avg diff from=9.0u to=9.3u
+meas tran n1a  avg stage1 from=9.0u to=9.3u
+meas tran vreg avg v(vout) from=9.0u to=9.3u
 let offset_before_mv = 1000*offb
 let offset_after_mv  = 1000*offa
 let vout_error_mv    = 1000*(vreg - 1.8)
-print offset_before_mv offset_after_mv vout_error_mv
+let n1_d1_mv         = 1000*n1a
+* The comparator balances stage 1 at n1 = d1, while regulation leaves n1
+* where stage 2 needs it. Their difference in input terms is n1 - d1 over
+* the stage-1 gain, which row stage1_gain holds at 80 or more (bench loop),
+* so dividing by 80 bounds it.
+let finite_gain_bound_mv = abs(n1_d1_mv)/80
+print offset_before_mv offset_after_mv vout_error_mv n1_d1_mv finite_gain_bound_mv
 .endc

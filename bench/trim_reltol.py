@@ -14,6 +14,7 @@ if a run fails or its offset is not printed.
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 import sys
 from pathlib import Path
 
@@ -35,9 +36,9 @@ def deck(folder, header, netlist, reltol):
         f".include {ROOT / 'bench' / 'trim_setup.sp'}",
         f".option reltol={reltol}",
         ".control",
-        "tran 2n 7u",
+        "tran 2n 9.3u",
         "let diff = v(xdut.xana.xcore.inp) - v(xdut.xana.xcore.inm)",
-        "meas tran offa avg diff from=6.6u to=7u",
+        "meas tran offa avg diff from=9.0u to=9.3u",
         ".endc",
         ".end",
         "",
@@ -83,8 +84,12 @@ def main():
     link.unlink(missing_ok=True)
     link.symlink_to(ROOT / "build" / "rtl" / "rimreg_fsm.vvp")
 
-    base = offset(folder, header, netlist, "1e-4", "base")
-    tight = offset(folder, header, netlist, "1e-5", "tight")
+    # The two runs are independent, so they run side by side, one thread
+    # each, and the bench takes the time of the slower one.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        base_run = pool.submit(offset, folder, header, netlist, "1e-4", "base")
+        tight_run = pool.submit(offset, folder, header, netlist, "1e-5", "tight")
+        base, tight = base_run.result(), tight_run.result()
     print(f"offset_after_mv = {base:.6g}")
     print(f"offset_tight_mv = {tight:.6g}")
     print(f"reltol_shift_mv = {shift(base, tight):.6g}")

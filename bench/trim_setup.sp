@@ -3,6 +3,10 @@
 * ------------------------------------------------------------------------
 * The first enable reuses the reset code with cal_skip, so its offset is
 * the untrimmed one with the half unit dumped. The second enable searches.
+* The search is read 3 us after its release: the slowest tail seen, a
+* slow_cold sample, falls with a time constant near 0.3 us. The reset code
+* is read about 2 us after its release, which is enough for a figure that
+* is only reported.
 
 .option reltol=1e-4
 
@@ -11,6 +15,6 @@ vset  iset  0 1m
 bload vout  0 i = v(iset)*min(1, max(v(vout), 0)/0.3)
 
 vclk  sclk  0 pulse(0 {vlogic} 50n 1n 1n 49n 100n)
-vrst  srst  0 pwl(0 0 200n 0 201n {vlogic})
-ven   sen   0 pwl(0 0 500n 0 501n {vlogic} 3u {vlogic} 3.001u 0 3.5u 0 3.501u {vlogic})
-vskp  sskip 0 pwl(0 {vlogic} 3.2u {vlogic} 3.201u 0)
+vrst  srst  0 pwl(0 0 150n 0 151n {vlogic})
+ven   sen   0 pwl(0 0 300n 0 301n {vlogic} 3.2u {vlogic} 3.201u 0 3.5u 0 3.501u {vlogic})
+vskp  sskip 0 pwl(0 {vlogic} 3.3u {vlogic} 3.301u 0)

@@ -14,10 +14,9 @@ started, and a second set of cases was read from the plan afterwards. Each
 finding below names a case that fails, how serious it is, the fix built
 into the design, and the bench or row that covers it. A row listed as
 pending is run and printed but not met yet, with its reason in
-``signoff/pending``. Figures quoted here are from the ``signoff sim`` runs of
-the named bench on the schematic that made the README's table, at the
-typical corner unless a corner is named, and agree with the last whole
-``signoff run``.
+``signoff/pending``. Figures in sections 2 and 3 were those of the first
+cut; section 4 quotes the ``signoff run`` that made the README's table,
+with the core on its extracted netlist, at the worst of the three corners.
 
 2. Findings of the first review
 ===============================
@@ -68,35 +67,32 @@ The table gives the serious findings.
        n2 starts at its trip point with the stage-2 mismatch cancelled;
        translator auto-zeroed; stage-2 input at the load's density; dumped
        DAC current split between both load sources
-     - bench ``trim`` (12 samples, row ``offset_trimmed`` pending with a
-       11 of 12 samples within 1.2 mV at typical, fast_hot 0.5 to
-       1.7 mV high); the comparator threshold beside each
-       sample's regulated offset is not printed yet (pending)
+     - bench ``trim`` (12 samples a corner); row ``offset_trimmed`` is
+       still pending, see R11 and R22 in section 4
    * - R6
      - Bias lines start too slowly, MSB decided on an 80 % DAC
      - serious
-     - one-shot boost of the DAC line from en, DAC attenuated by load
-       degeneration so the units run at 69 nA with L of 8 um, ibias with real
-       compliance in every bench
-     - row ``dac_line_msb`` (0.35 % at typical)
+     - boost of the DAC line from en to the first equalise (R15), DAC
+       units of w=1.25 l=8 at about 80 nA, ibias with real compliance in
+       every bench
+     - row ``dac_line_msb``
    * - R7
      - No load is unstable, pass-gate pole below the crossover
      - serious
-     - K3 of 20, 29 uA divider, degenerated driver
+     - output-stage ratio of 10, divider current, degenerated driver
      - row ``phase_margin_noload``, bench ``quiescent``
    * - R8
      - Cc0 acts at half its value
      - serious
-     - Cc0 of 1.86 pF drawn
-     - bench ``loop`` prints the crossover (1.85 MHz at 1 mA)
+     - Cc0 drawn at its full value, five 29.5 um MIM units
+     - bench ``loop`` prints the crossover
    * - R9
      - Local Miller loops not shown stable
      - serious
      - each loop broken in its capacitor branch by a Tian probe, innermost
        first
-     - rows ``miller_cc1_margin`` and ``miller_cc0_margin``, met at typical
-       (48 and 54 degrees at worst); the Cc0 loop at slow_cold and the Cc1
-       loop at fast_hot are pending
+     - rows ``miller_cc1_margin`` and ``miller_cc0_margin`` at the three
+       corners, from no load to 5 mA, on the extracted core
    * - R10
      - The planted DAC fault could fail no row
      - serious
@@ -125,19 +121,19 @@ The minor findings are listed below.
      - bench ``trim``, logic bench
    * - Noise counted at 1 sigma
      - budget at 3 sigma, estimate from .noise
-     - not run yet
+     - bench ``noise``, row ``noise_3sigma`` (R20)
    * - reltol 1e-3 allows 1 mV errors in the offset
      - trim decks run at reltol 1e-4
      - row ``trim_reltol``
    * - Undershoot margin at hot transistors with high caps
-     - Cc0 keeps about 1 pF acting
+     - Cc0 keeps its units acting
      - row ``undershoot`` at every corner
    * - Tail headroom at slow_cold and 3.0 V
      - tail Vdsat 0.2 V, pair in its own n-well tied to the tail
      - every bench at slow_cold
    * - Supply rejection at 100 kHz is the outer loop alone
      - budgeted
-     - row ``psrr_100k`` (51.4 dB at typical)
+     - row ``psrr_100k``
    * - Translator draws current in power-down
      - enabled only with en, cal and not half
      - bench ``translator``, bench ``powerdown``
@@ -174,10 +170,10 @@ The second review worked three cases through the plan. Each held.
    * - 1
      - A small n1 capacitance for trim gain lets the Cc0 loop oscillate
      - serious
-     - 1.15 pF at n1 in regulation, parked on d1 in calibration, sized with
-       Cc1 (0.72 pF) from the Miller-loop margins from no load to 5 mA
-     - row ``miller_cc0_margin``, met at typical and fast_hot, pending at
-       slow_cold (39 degrees)
+     - five 29.5 um MIM units at n1 in regulation, parked on vref in
+       calibration, sized with Cc1 (19 um MIM) from the Miller-loop margins
+       from no load to 5 mA
+     - row ``miller_cc0_margin`` at the three corners
    * - 2
      - en falling at the store edge leaves a mixed code
      - serious
@@ -191,3 +187,129 @@ The second review worked three cases through the plan. Each held.
        AND NOT half, n2 auto-zero = en AND eq AND NOT half, half high in
        every release cycle
      - bench ``control``, every bench with the FSM
+
+4. Findings of the review of the landed circuit
+===============================================
+
+The review reran CI on a clean clone and read the netlists, the decks and
+the waveforms of function and startup. Each finding is listed with its
+status and the row or run that covers it. Figures are from the runs named
+in the README's table unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Status
+     - Fix
+     - Covered by
+   * - R11
+     - The comparator balances stage 1 at n1 = d1 while regulation leaves
+       n1 where stage 2 needs it, so the trimmed offset is not the one
+       that regulation sees
+     - open: ``offset_trimmed`` pending (-2.29 to -0.11 mV over 36 samples)
+     - stage 2 rebuilt as eight input units into a cascoded mirror, with a
+       fixed sink and an auto-zeroed sink, so the gain from the input to
+       n2 is 80 to 93 dB at 1 mA; the driver degeneration cut to about
+       1.2 kOhm so n2 needs less range; each decision has two equalise
+       cycles (failure 21)
+     - rows ``offset_trimmed``, ``stage1_gain`` and ``finite_gain`` (the
+       bound |n1 - d1| / 80 on the difference between the regulated and the
+       comparator's offset, each sample); the loop bench prints the DC gain
+       from the input to n1 - d1 and to n2 (``input_to_n2_gain``).
+       The comparator's threshold itself is not simulated sample by sample
+       (pending ``comparator_threshold``)
+   * - R12
+     - n2 has no headroom at slow_cold and 5 mA
+     - met
+     - driver and enable switch at w=40, degeneration about 1.2 kOhm,
+       output-stage ratio 10, cascoded stage-2 mirror
+     - row ``n2_headroom`` (at least 0.5 V)
+   * - R13
+     - Soft start ends short of vref, a step at hand-over
+     - met
+     - a slew-limited vref follower that settles onto vref (failures 17
+       and 18)
+     - rows ``ramp_end``, ``startup_peak`` and the ``softstart_*`` rows
+   * - R14
+     - ready rises with vout outside its band
+     - met
+     - a WAIT state of six cycles from the hand-over to ready
+     - rows ``ready_error_5ma``, ``ready_after_5ma``,
+       ``ready_error_light`` and ``ready_after_light``
+   * - R15
+     - The DAC boost is a one-shot set by an RC
+     - open: 2.65 % at slow_cold on the extracted core; crossings not run
+     - boost from en to the first equalise, through a latch (failures 19
+       and 23)
+     - row ``dac_line_msb``; the crossings of ``make crossings`` are not
+       run yet (pending ``crossings``)
+   * - R16
+     - Margins leave nothing for extraction
+     - partly met: phase margins met on the extracted core; the Cc0 loop with
+       no load (42.9 degrees at slow_cold) and ``psrr_100k`` (22.6 dB at
+       fast_hot) pending
+     - Cc0 as five 29.5 um MIM units, stage-2 redesign, damping network at
+       n2 cut in hold; the core drawn and every row on it run on its
+       extraction
+     - rows ``phase_margin``, ``phase_margin_noload``,
+       ``miller_cc0_margin``, ``miller_cc1_margin``, ``psrr_dc`` and
+       ``psrr_100k`` on the extracted core
+   * - R17
+     - Level shifters power up in an undefined state with vlogic down
+     - met
+     - a vlogic-absence detector forces every shifter inactive (failures 11
+       and 12)
+     - rows ``shifter_nologic``, ``shifter_nologic_mismatch`` (12 samples
+       a corner) and ``nologic_vout``, ``nologic_controls``,
+       ``nologic_supply`` (whole regulator, a run a corner)
+   * - R18
+     - The block benches have no row, so CI never runs them
+     - met
+     - each block bench has rows that state its job
+     - rows ``shifter_*``, ``translator_*``, ``control_*``
+   * - R19
+     - loadstep's undershoot can print under 10 mV
+     - met
+     - ``as_printed = ["undershoot_mv"]`` on loadstep
+     - row ``undershoot``
+   * - R20
+     - The noise term of the offset budget is not estimated
+     - met, as an estimate
+     - bench ``noise``: .noise in regulation at 1 mA, input-referred,
+       integrated from 1 kHz to 5 MHz (the noise bandwidth of a 100 ns
+       window), times three
+     - row ``noise_3sigma`` (reported, no limit)
+   * - R21
+     - The plan's hold text was stale; the circuit was already right
+     - met
+     - none in the circuit; the behaviour stays under test
+     - rows ``enoff_vout``, ``enoff_supply`` and the logic bench
+   * - R22
+     - The offset budget once n2 is cascoded
+     - open: the finite-gain bound reaches 0.17 mV at fast_hot, and the noise
+       estimate is 0.73 to 1.03 mV at 3 sigma, which the budget does not hold
+     - the budget is taken from the runs: the finite-gain term is bounded
+       per sample, the noise term estimated, the rest is the search
+     - rows ``finite_gain``, ``noise_3sigma`` and ``offset_trimmed``
+   * - R23
+     - No-load stability is set by the output pole gm_pass / C_L, not by
+       the pass-gate pole
+     - met: 53.8 degrees or more with no load on the extracted core
+     - the no-load loop is held by the divider current and Cc0 units; the
+       margin is measured, not budgeted
+     - row ``phase_margin_noload`` on the extracted core
+   * - R24
+     - The clock stops during the soft start
+     - partly met: ready stays low and vout settles within 1.2 mV of
+       1.8 V, but vout passes its final value by up to 24.6 mV as the
+       ramp lands (fast_hot, 5 mA), the same overshoot as with the clock
+       running; the peak stays under the 1.85 V of ``startup_peak``
+     - the input stays on the ramp, which ends at vref; ready only comes
+       from the count
+     - bench ``clockstop`` (clock stopped after the third soft-start
+       edge, 0.1 and 5 mA): rows ``clockstop_peak`` (at most 1.85 V),
+       ``clockstop_ready``, ``clockstop_soft``, ``clockstop_output`` and
+       the reported ``clockstop_over_final``

@@ -117,12 +117,186 @@ At slow_cold every sample showed 8 to 14 mV after trim. The code was right
 start ended, during the start-up overshoot. Fix: the trim bench gives each
 enable 2.5 us and reads the offset in the last 0.4 us of it.
 
-10. Driver headroom at slow_cold and 5 mA (open)
+10. Driver headroom at slow_cold and 5 mA
+==========================================
+
+At slow_cold and 5 mA n2 regulated at 2.75 V with 3.0 V of supply, because
+the 4 kOhm driver degeneration dropped 1 V there. During the soft-start
+ramp n2 reached its rail, the loop wound up and vout peaked at 1.92 V when
+the ramp handed over to vref (bench ``startup``). Fix: the driver and its
+enable switch at w=40, the degeneration cut to about 1.2 kOhm (w=1.41 l=5
+high-resistance poly) and the output-stage diode at w=40 for a ratio of
+10; the stage-2 mirror cascoded so that n2 swings from its own headroom.
+n2 now sits 0.75 V under vin at slow_cold and 5 mA (row ``n2_headroom``).
+
+11. Shifters powered up active with vlogic down
+===============================================
+
+With vin up and vlogic at 0 V the shifter latch had no input drive, and
+its state was set only by the keeper sizes; mismatch could leave en or cal
+reading high with no logic running. Fix: a vlogic-absence detector in
+each shifter (logic_off) that rises to vin while vlogic is down and holds
+the latch inactive through a pull-down about six times the latch pull-up.
+Rows ``shifter_nologic``, ``shifter_nologic_mismatch`` and ``nologic_*``.
+
+12. The first vlogic detector stalled at slow_cold
+==================================================
+
+At slow_cold the first detector's output stalled partway up with vlogic
+down, and the latch it was to force stayed undecided. Fix: a weak PMOS
+(xholdp) finishes the rise once the sensing inverter has tripped, and the
+NMOS that pulls logic_off down is sized to win from a vlogic of 1.2 V
+(bench ``shifter`` at slow_cold).
+
+13. Devices widened in one piece fell in other model bins
+=========================================================
+
+The stage-1 tail as one w=20.8 device gave 5.76 uA for 6 uA, and the DAC
+bits drawn as one device each of scaled width gave weights of 1, 1.5, 2.5,
+4.6 and 9 for 1, 2, 4, 8 and 16: each width fell in another model bin with
+its own threshold and mobility. Fix: every ratio is a count of identical
+units. The tail is six w=2.6 l=2 units, the load mirror four w=1 l=8 units
+a side, the soft-start tail three copies of the tail diode, and the DAC is
+written by netlist/rimreg_dac.py from one w=1.25 l=8 unit (bench ``span``
+and ``startup``'s dac_line figures).
+
+14. n1 capacitor parked on d1 held d1 in calibration
+====================================================
+
+With the n1 capacitor (now about 8.7 pF) parked on d1 in hold, the
+diode node d1 carried that capacitance through every equalise and trial
+and no longer followed the tail at the speed of a diode node. Fix: the
+capacitor's free plate parks on vref, a quiet node, so d1 keeps only its
+own devices.
+
+15. The tail bias line slowed by the soft-start keep-alive gates
+================================================================
+
+The first keep-alive copies in the soft start hung their gates on the
+itail line, which then settled slower after each enable and moved the
+stage-1 tail. Fix: the two keep-alive copies shrunk to w=1.3 and w=1.22
+with l=4.
+
+16. A filtered fixed sink gave slow offset tails
 ================================================
 
-At slow_cold and 5 mA n2 regulates at 2.75 V with 3.0 V of supply, because
-the 4 kOhm driver degeneration drops 1 V there. During the soft-start ramp
-n2 reaches its rail, the loop winds up and vout peaks at 1.92 V when the
-ramp hands over to vref (bench ``startup``). A lower degeneration raises
-the output-stage transconductance and costs Cc1 margin at fast_hot, so the
-two are to be settled together in the corners step.
+The fixed part of the n2 sink first took its gate through a filter, whose
+charge settled over microseconds after the release, so the offset read
+after trim still moved. Fix: the fixed sink takes its own bias, a tail
+unit from itail into an NMOS unit diode (xqs, xqd), with no filter.
+
+17. Soft start: tail bin, source switch, well, overshoot and clamp
+==================================================================
+
+The soft-start follower met five failures in turn: a single w=7.8 tail
+copy in another model bin gave 1.8 uA for 3 uA (three unit copies now);
+a source-side switch degenerated the copies to 2.5 uA (the switch is on
+the drain side); input wells tied to the tail slowed the start by 100 ns
+and kicked vref by 12 mV (wells on vin); a mirror of L=13 gave 10 mV of
+overshoot at fast_hot (L=10 and keep-alive currents into both sides); and
+inm arrived floating at vref and put about 0.2 V on the ramp when its
+gate closed (a start clamp for the first 15 ns). A 1 mV systematic offset
+from the pair and mirror drain voltages is cancelled by the 6 % narrower
+keep-alive copy. Rows ``softstart_*``.
+
+18. Soft start ended short of vref
+==================================
+
+The first ramp stopped at 1.03 V at slow_cold and 1.15 V at typical, so
+the reference input stepped by up to 170 mV at hand-over and start-up at
+5 mA peaked at 1.92 V. Fix: the follower of item 17, which settles onto
+vref and stays there while selramp is high (row ``ramp_end``).
+
+19. The DAC boost was a one-shot set by an RC
+=============================================
+
+The boost of the DAC line was ended by a long-L pull-down into 1.3 pF,
+about 0.3 us that moved with process, supply and temperature; where it
+overlapped the MSB trial the units carried several times their current.
+Fix: the boost is set by en and ended by the sequence, through a NOR
+latch that the first equalise sets and en low clears (row
+``dac_line_msb``).
+
+20. ready rose with vout outside its band
+=========================================
+
+ready rose one cycle after the soft start, with vout at 1.42 V at
+slow_cold and 5 mA. Fix: a WAIT state of six cycles between the soft start
+and RUN, counted from the hand-over (rows ``ready_error_5ma``,
+``ready_after_5ma``, ``ready_error_light`` and ``ready_after_light``).
+
+21. One equalise cycle did not bring n2 back from a rail
+========================================================
+
+With the stage-2 redesign the trim was right at typical but at slow_cold
+one sample of twelve ended 4.76 mV off and at fast_hot one ended 1.35 mV
+off (bench ``trim``, 12 samples, schematic). Each had taken a trial that
+drove n2 to a rail (0.10 V or 2.81 V); the 100 ns equalise that followed
+left n2 up to 170 mV short of its trip point, and the auto-zeroed sink
+stored that unsettled level, so the next decision was wrong by two LSB.
+Fix: each decision is two equalise cycles and one integrate cycle, which
+adds 0.6 us to the search. Rerun with the fix, the two samples gave 0.32
+and -0.34 mV.
+
+22. Bias lines floated up after en fell and kept the copies on
+==============================================================
+
+With the redesigned core, en falling at 5 mA left 1.4 to 1.9 uA of
+supply current 1 us later (bench ``enoff``, extracted core). The tail and
+cascode lines are PMOS diodes on vin whose sinks turn off; they rose to
+vin only through their own subthreshold current, and every copy on them,
+the 15-unit Cc0 park replica among them, carried that decaying current.
+Fix: a small PMOS in the bias block pulls each of the two lines to vin
+while en is low. The same pull-up on the DAC line made the MSB trial far
+worse (see item 23), so that line has none.
+
+23. A pulled-up DAC line could not be boosted in time
+=====================================================
+
+With the DAC line also pulled to vin in power-down, the line had to fall
+about 1.1 V after en, and the boost mirror's gate nref itself rises from
+0 V on the 1 uA of ibias. At slow_cold the unit current at the MSB trial
+was 16 % low with a 6 uA boost, and 92 % low with 18 uA, since the two
+larger boost copies put more gate on nref and slowed it further (bench
+``startup``). Fix for now: no pull-up on the DAC line and the 6 uA boost.
+The MSB trial still sees the line 2.6 % off at slow_cold on the extracted
+core (row ``dac_line_msb`` pending); a boost of the DAC line that the
+sequence ends at the sign decision, whose code is common mode, is the
+next step.
+
+24. The trimmed offset shifts negative on the extracted core (open)
+===================================================================
+
+With two equalise cycles the two samples of item 21 trimmed to 0.32 and
+-0.34 mV on the schematic, but with the core on its extracted netlist the
+36 samples run from -2.29 to -0.11 mV, all negative (bench ``trim``, 12
+samples a corner, in the run of the README's table; an earlier run before
+the bias-line pull-ups and the six-cycle soft start gave -1.98 to
+0.76 mV). The 36 samples were not run on the schematic with the final
+circuit, so the share of the extraction is not known. The cause is not
+found yet. The
+extraction adds 5.3 pF of wiring and no resistance, which cannot move a
+settled DC offset, so either the readings are not settled with the added
+capacitance or coupling from the switched control lines acts through the
+switching; neither has been simulated apart, and the comparator's
+threshold is not yet simulated sample by sample. Row ``offset_trimmed``
+stays pending.
+
+25. The Cc0 loop loses 13 degrees with no load on the extracted core (open)
+===========================================================================
+
+The Cc0 loop with no load had 57 degrees or more on the schematic and has
+42.9 at slow_cold and 44.3 at typical on the extracted core (bench
+``loop``); from 0.1 mA up it keeps 49.9 degrees or more. The global loop
+and the Cc1 loop keep 53.8 and 64.9 degrees or more. Row
+``miller_cc0_margin`` stays pending.
+
+26. Supply rejection at 100 kHz fell with the crossover (open)
+==============================================================
+
+The five Cc0 units that hold the no-load loop bring the crossover down to
+about 0.47 MHz, so only about 13 dB of loop gain is left at 100 kHz, and
+``psrr_100k`` is 22.6 dB at fast_hot and 26.3 dB at typical, on the
+schematic and on the extracted core alike (bench ``psrr``). It stays
+pending until the output stage's own rejection or the crossover is
+raised.

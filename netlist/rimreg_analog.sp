@@ -8,6 +8,7 @@
 .include rimreg_control.sp
 .include rimreg_bias.sp
 .include rimreg_core.sp
+.include rimreg_softstart.sp
 .include rimreg_pass.sp
 .include rimreg_divider.sp
 .include rimreg_translator.sp
@@ -33,9 +34,10 @@ xctl  en_h en_hb cal_h cal_hb eq_h eq_hb half_h half_hb soft_h soft_hb
 +     hold hold_b clamp clamp_b eqn2 eqn2_b selref selref_b selfb selfb_b
 +     selvref selvref_b selramp selramp_b vin vss rimreg_control
 
-* ---- bias, core, pass device and divider ----
-xbias ibias en_h vin vss itail idac ipark rimreg_bias
-xcore vin vss vref div vc0 vc1 n2 itail idac ipark
+* ---- bias, soft start, core, pass device and divider ----
+xbias ibias en_h eq_h vin vss itail idac ipark icas rimreg_bias
+xsoft vin vss vref itail selramp selramp_b hold ramp rimreg_softstart
+xcore vin vss vref ramp div vc0 vc1 n2 itail idac ipark icas
 +     hold hold_b eq_h eq_hb eqn2 eqn2_b selref selref_b selfb selfb_b selvref selvref_b selramp selramp_b
 +     s s_b m0 m0_b m1 m1_b m2 m2_b m3 m3_b m4 m4_b half_h half_hb rimreg_core
 xpass vin vss n2 vout hold hold_b clamp rimreg_pass

@@ -7,11 +7,18 @@
 * feeds the load sources nsn and nsd, where the 5k degeneration turns it into
 * a current at n1 about six times smaller.
 
-.subckt rimreg_stage1 vin vss inp inm itail n1 d1 s2 tail nsn nsd eq eq_b hold hold_b
+.subckt rimreg_stage1 vin vss vref inp inm itail n1 d1 s2 tail nsn nsd eq eq_b hold hold_b
 
 * ---- tail ----
-xtd   itail itail vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=2.6  l=2   ad=0.754 as=0.754 pd=5.78  ps=5.78   $ 1 uA reference, L of the tail
-xtl   tail  itail vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=20.8 l=2   ad=6.03  as=6.03  pd=42.2  ps=42.2   $ 8x: 8 uA, Vdsat 0.2 V for slow_cold at 3.0 V
+* Six copies of the reference unit. One 20.8 um device fell in another
+* model bin and gave 5.8 uA where the ratio promised 8 uA.
+xtd   itail itail vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=2.6  l=2   ad=0.754 as=0.754 pd=5.78  ps=5.78   $ 1 uA reference unit
+xtl1  tail  itail vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=2.6  l=2   ad=0.754 as=0.754 pd=5.78  ps=5.78   $ 6 units: 6 uA, Vdsat 0.2 V for slow_cold at 3.0 V
+xtl2  tail  itail vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=2.6  l=2   ad=0.754 as=0.754 pd=5.78  ps=5.78
+xtl3  tail  itail vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=2.6  l=2   ad=0.754 as=0.754 pd=5.78  ps=5.78
+xtl4  tail  itail vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=2.6  l=2   ad=0.754 as=0.754 pd=5.78  ps=5.78
+xtl5  tail  itail vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=2.6  l=2   ad=0.754 as=0.754 pd=5.78  ps=5.78
+xtl6  tail  itail vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=2.6  l=2   ad=0.754 as=0.754 pd=5.78  ps=5.78
 
 * ---- split input pair ----
 xa1   sa    inp   tail tail sky130_fd_pr__pfet_g5v0d10v5 w=10   l=2   ad=2.9   as=2.9   pd=20.6  ps=20.6   $ upper half, fb side
@@ -20,23 +27,33 @@ xb1   s2    inm   tail tail sky130_fd_pr__pfet_g5v0d10v5 w=10   l=2   ad=2.9   a
 xb2   d1    inm   s2   tail sky130_fd_pr__pfet_g5v0d10v5 w=10   l=2   ad=2.9   as=2.9   pd=20.6  ps=20.6   $ lower half, vref side, 2x10x4 um for 1.9 mV sigma a side
 
 * ---- load mirror, diode on the vref side ----
-xl1   d1    d1    nsd  vss  sky130_fd_pr__nfet_g5v0d10v5 w=4    l=8   ad=1.16  as=1.16  pd=8.58  ps=8.58   $ long L for matching, Vov 0.4 V
-xl2   n1    d1    nsn  vss  sky130_fd_pr__nfet_g5v0d10v5 w=4    l=8   ad=1.16  as=1.16  pd=8.58  ps=8.58
+* Four w=1 l=8 units a side. The stage-2 input and sink are built from
+* the same unit, so their current densities match whatever the model bin.
+xl1a  d1    d1    nsd  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=8   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ long L for matching, 0.75 uA a unit
+xl1b  d1    d1    nsd  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=8   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xl1c  d1    d1    nsd  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=8   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xl1d  d1    d1    nsd  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=8   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xl2a  n1    d1    nsn  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=8   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ as xl1a, the n1 side
+xl2b  n1    d1    nsn  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=8   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xl2c  n1    d1    nsn  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=8   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xl2d  n1    d1    nsn  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=8   ad=0.29  as=0.29  pd=2.58  ps=2.58
 xrd   nsd   vss   vss  sky130_fd_pr__res_high_po w=1.41 l=20.5                                                 $ 5k: sets the DAC attenuation near 6x
-xrn   nsn   vss   vss  sky130_fd_pr__res_high_po w=1.41 l=20.5
+xrn   nsn   vss   vss  sky130_fd_pr__res_high_po w=1.41 l=20.5   $ as xrd, the n1 side
 
 * ---- equalise switch and half-size dummy ----
-xeq   n1    eq    d1   vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26  ps=2.26
+xeq   n1    eq    d1   vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26  ps=2.26   $ equalises n1 and d1, twice the dummy xeqd
 xeqd  n1    eq_b  n1   vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ takes back half the channel charge from each side
 
 * ---- n1 capacitor, in regulation only ----
-* In calibration the plate is parked on d1, which equals n1 in every
-* equalise cycle, so it rejoins n1 at release with no step.
-xcrn  n1    hold_b cn1 vss  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 2.5k, zero above 60 MHz
-xcrp  d1    hold  cn1  vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26  ps=2.26
-xcn1  cn1   vss   sky130_fd_pr__cap_mim_m3_1 w=24 l=24                                                          $ 1.15 pF: with Cc1 sets the Cc0 loop crossover
+* In calibration and power-down the plate is parked on vref, within a few
+* tens of mV of the level n1 holds at release. Parked on d1, its 8.7 pF
+* held d1 near 0.4 V for the first microsecond of the search.
+xcrn  n1    hold_b cn1 vss  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 2.5k, zero near 7 MHz
+xcrp  vref  hold  cn1  vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26  ps=2.26   $ parks the n1 capacitor on vref in hold
+xcn1a cn1   vss   sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5                                                      $ 5 x 1.74 pF: sets the Cc0 loop and no-load margins with Cc0
+xcn1b cn1   vss   sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
+xcn1c cn1   vss   sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
+xcn1d cn1   vss   sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
+xcn1e cn1   vss   sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
 
-* ---- wire loads ----
-cw1   n1    vss   5f
-cw2   d1    vss   5f
 .ends rimreg_stage1

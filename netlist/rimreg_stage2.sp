@@ -1,30 +1,80 @@
 * ------------------------------------------------------------------------
-* rimreg_stage2.sp    error amplifier second stage, mirror gain stage
+* rimreg_stage2.sp    error amplifier second stage, cascoded mirror
 * ------------------------------------------------------------------------
-* In each equalise cycle a fifth of the n2 sink is diode-connected to n2
-* and its gate is stored on gz, so the stage-2 mismatch (MA1 against MA2,
-* the input against the sink) is cancelled for the decision that follows.
-* In regulation gz is tied to d1 and the whole sink follows the stage-1
-* diode again.
+* In each equalise cycle three eighths of the n2 sink are diode-connected
+* to n2 and their gate is stored on gz, so the stage-2 mismatch (MA1
+* against MA2, the input against the sink) is cancelled for the decision
+* that follows and for the regulation after it.
+*
+* Cc0 current that reaches d1 also drives any sink on d1. With the whole
+* sink there that path set the Cc0 loop's crossover above 15 MHz with 10
+* to 20 degrees of margin, so only two units in eight see d1 at speed.
 
-.subckt rimreg_stage2 vin vss n1 d1 a n2 eqn2 eqn2_b hold_b
+.subckt rimreg_stage2 vin vss n1 d1 a n2 eqn2 eqn2_b hold hold_b itail icas
 
 * ---- input into the MA1 diode ----
-xin   a     n1    vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=8    l=8   ad=2.32  as=2.32  pd=16.6  ps=16.6   $ 2x load device: same density, 8 uA at n1 = d1
-xma1  a     a     vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=14   l=0.5 ad=4.06  as=4.06  pd=28.6  ps=28.6   $ short L: current-buffer pole gm/Cc1 near 20 MHz
-xma2  n2    a     vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=14   l=0.5 ad=4.06  as=4.06  pd=28.6  ps=28.6   $ K2 = 1
+* Eight units, twice the load: the same density, 6 uA at n1 = d1.
+xin1  a     n1    vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=8   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xin2  a     n1    vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=8   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xin3  a     n1    vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=8   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xin4  a     n1    vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=8   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xin5  a     n1    vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=8   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xin6  a     n1    vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=8   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xin7  a     n1    vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=8   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xin8  a     n1    vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=8   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xc1   a     icas  x1   vin  sky130_fd_pr__pfet_g5v0d10v5 w=28   l=0.5 ad=8.12  as=8.12  pd=56.6  ps=56.6   $ matches the MA2 cascode, so MA1 and MA2 see the same Vds
+xma1  x1    a     vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=14   l=0.5 ad=4.06  as=4.06  pd=28.6  ps=28.6   $ short L: current-buffer pole gm/Cc1 near 20 MHz
+xma2  x2    a     vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=14   l=0.5 ad=4.06  as=4.06  pd=28.6  ps=28.6   $ K2 = 1
+xc2   n2    icas  x2   vin  sky130_fd_pr__pfet_g5v0d10v5 w=28   l=0.5 ad=8.12  as=8.12  pd=56.6  ps=56.6   $ weak inversion, 0.15 V of Vdsat above n2
 
-* ---- sink, class AB from the stage-1 diode ----
-xsk   n2    d1    vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=6.4  l=8   ad=1.86  as=1.86  pd=13.4  ps=13.4   $ 4/5 of the sink, follows d1
-xaz   n2    gz    vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1.6  l=8   ad=0.464 as=0.464 pd=3.78  ps=3.78   $ 1/5 of the sink, takes up to 8 % mismatch either way
+* ---- cascode bias ----
+* A narrow diode sits 0.2 to 0.3 V deeper than the cascode's Vsg, which
+* leaves MA1 and MA2 that much Vds at every corner.
+xcb   icas  icas  vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=2    l=4   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 1 uA from the bias block
 
-* ---- auto-zero of the sink fifth ----
+* ---- sink, eight units ----
+* Two units follow d1, three hang on a fixed bias line and three form the
+* auto-zeroed part on gz. gz keeps its last stored level through
+* regulation, so the loop balances stage 2 where the comparator did,
+* whatever the fixed part's density. Leakage can only move it within the
+* range of those three units.
+xsk1  n2    d1    vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=8   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xsk2  n2    d1    vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=8   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xskf1 n2    gq    vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=8   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xskf2 n2    gq    vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=8   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xskf3 n2    gq    vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=8   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xaz1  n2    gz    vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=8   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xaz2  n2    gz    vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=8   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xaz3  n2    gz    vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=8   ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* ---- fixed sink bias ----
+xqs   gq    itail vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=2.6  l=2   ad=0.754 as=0.754 pd=5.78  ps=5.78   $ tail unit, 1 uA
+xqd   gq    gq    vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=8   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ unit diode, so each gq sink unit carries the 1 uA of xqs
+
+* ---- auto-zero ----
 xzs   n2    eqn2  gz   vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26  ps=2.26   $ diode in each equalise cycle
 xzd   gz    eqn2_b gz  vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ half-size dummy
-xzr   d1    hold_b gz  vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ back on d1 in regulation
 xcz   gz    vss   sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                                          $ 50 fF: 7 mV of switch charge before the dummy
 
-* ---- wire loads ----
-cwa   a     vss   5f
-cw2   n2    vss   10f
+* ---- n2 damping ----
+* 600 k to a 0.8 pF plate gives n2 a finite resistance above 330 kHz and
+* none at DC, so the cascode's gain stays while the Cc0 loop keeps its
+* margin at no load. In hold the network is cut off, so that n2
+* integrates the stage-1 signal freely in each decision.
+xdsn  n2    hold_b nd0  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ NMOS half of the damping switch, off in hold
+xdsp  n2    hold   nd0  vin  sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ n2 reaches 2.4 V at slow_cold
+xrd1  nd0   nd1   vss  sky130_fd_pr__res_high_po w=0.35 l=50                                                   $ 12 x 50 k
+xrd2  nd1   nd2   vss  sky130_fd_pr__res_high_po w=0.35 l=50
+xrd3  nd2   nd3   vss  sky130_fd_pr__res_high_po w=0.35 l=50
+xrd4  nd3   nd4   vss  sky130_fd_pr__res_high_po w=0.35 l=50
+xrd5  nd4   nd5   vss  sky130_fd_pr__res_high_po w=0.35 l=50
+xrd6  nd5   nd6   vss  sky130_fd_pr__res_high_po w=0.35 l=50
+xrd7  nd6   nd7   vss  sky130_fd_pr__res_high_po w=0.35 l=50
+xrd8  nd7   nd8   vss  sky130_fd_pr__res_high_po w=0.35 l=50
+xrd9  nd8   nd9   vss  sky130_fd_pr__res_high_po w=0.35 l=50
+xrd10 nd9   nd10  vss  sky130_fd_pr__res_high_po w=0.35 l=50
+xrd11 nd10  nd11  vss  sky130_fd_pr__res_high_po w=0.35 l=50
+xrd12 nd11  ndamp vss  sky130_fd_pr__res_high_po w=0.35 l=50
+xcd   ndamp vss   sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                                          $ 0.8 pF
+
 .ends rimreg_stage2

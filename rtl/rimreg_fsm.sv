@@ -24,8 +24,14 @@ module rimreg_fsm (
     // ====================================================================
 
     localparam logic [2:0] SETTLE_LAST = 3'd3;
-    localparam logic [2:0] SOFT_LAST   = 3'd4;
+    localparam logic [2:0] SOFT_LAST   = 3'd5;   // six cycles: five left the ramp 11 mV off vref at slow_cold
+    localparam logic [2:0] WAIT_LAST   = 3'd5;
     localparam logic [2:0] BIT_FIRST   = 3'd4;
+    // Each decision is two equalise cycles and one integrate cycle. After
+    // a trial that drives n2 towards a rail, one 100 ns equalise left n2
+    // short of its trip point at slow_cold and fast_hot and the next
+    // decision wrong by two LSB; the second cycle lets it recover.
+    localparam logic [1:0] DECIDE      = 2'd2;
 
     typedef enum logic [2:0] {
         IDLE,
@@ -34,6 +40,7 @@ module rimreg_fsm (
         TRIAL,
         RELEASE,
         SOFT,
+        WAIT,
         RUN
     } state_t;
 
@@ -78,7 +85,7 @@ module rimreg_fsm (
 
     state_t     state,     state_next;
     logic [2:0] count,     count_next;
-    logic       phase,     phase_next;
+    logic [1:0] phase,     phase_next;
     logic       skip,      skip_next;
     logic       valid,     valid_next;
     logic       sign,      sign_next;
@@ -115,27 +122,27 @@ module rimreg_fsm (
                     half_run_next  = stored_half;
                 end else begin
                     state_next    = SIGN;
-                    phase_next    = 1'b0;
+                    phase_next    = 2'd0;
                     valid_next    = 1'b1;
                     half_run_next = 1'b1;
                 end
 
             SIGN:
-                if (!phase) begin
-                    phase_next = 1'b1;
+                if (phase != DECIDE) begin
+                    phase_next = phase + 2'd1;
                 end else begin
                     state_next = TRIAL;
-                    phase_next = 1'b0;
+                    phase_next = 2'd0;
                     count_next = BIT_FIRST;
                     sign_next  = dec;
                 end
 
             TRIAL:
-                if (!phase) begin
-                    phase_next = 1'b1;
+                if (phase != DECIDE) begin
+                    phase_next = phase + 2'd1;
                 end else begin
                     magnitude_next[count] = (dec == sign);
-                    phase_next = 1'b0;
+                    phase_next = 2'd0;
                     if (count == 3'd0) state_next = RELEASE;
                     else               count_next = count - 3'd1;
                 end
@@ -146,7 +153,18 @@ module rimreg_fsm (
             end
 
             SOFT:
-                if (count != SOFT_LAST) count_next = count + 3'd1;
+                if (count != SOFT_LAST) begin
+                    count_next = count + 3'd1;
+                end else begin
+                    state_next = WAIT;
+                    count_next = 3'd0;
+                end
+
+            // ready waits for the loop to settle from the hand-over, at the
+            // slowest corner and load, so it never rises on a rail that
+            // is still outside its band.
+            WAIT:
+                if (count != WAIT_LAST) count_next = count + 3'd1;
                 else                    state_next = RUN;
 
             RUN: ;
@@ -159,7 +177,7 @@ module rimreg_fsm (
         if (!clear_n) begin
             state     <= IDLE;
             count     <= 3'd0;
-            phase     <= 1'b0;
+            phase     <= 2'd0;
             skip      <= 1'b0;
             valid     <= 1'b0;
             sign      <= 1'b0;
@@ -223,10 +241,10 @@ module rimreg_fsm (
                 eq_next = 1'b1;
 
             SIGN:
-                eq_next = ~phase_next;
+                eq_next = (phase_next != DECIDE);
 
             TRIAL: begin
-                eq_next   = ~phase_next;
+                eq_next   = (phase_next != DECIDE);
                 trim_next = {sign_next, magnitude_next | (5'd1 << count_next)};
             end
 
@@ -239,6 +257,12 @@ module rimreg_fsm (
             SOFT: begin
                 cal_next  = 1'b0;
                 soft_next = 1'b1;
+                half_next = half_run_next;
+                trim_next = {sign_next, magnitude_next};
+            end
+
+            WAIT: begin
+                cal_next  = 1'b0;
                 half_next = half_run_next;
                 trim_next = {sign_next, magnitude_next};
             end

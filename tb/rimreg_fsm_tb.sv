@@ -13,8 +13,10 @@ module rimreg_fsm_tb;
     localparam real PERIOD      = 100.0;
     localparam real DECIDE      = 20.0;
     localparam real LAUNCH      = 30.0;
-    localparam int  READY_EDGE  = 25;
-    localparam int  SKIP_READY  = 13;
+    localparam int  WAIT_EDGE   = 32;
+    localparam int  READY_EDGE  = 38;
+    localparam int  SKIP_WAIT   = 14;
+    localparam int  SKIP_READY  = 20;
     localparam real FULL_SCALE  = 31.45;
     localparam real TOLERANCE   = 0.5;
 
@@ -96,9 +98,10 @@ module rimreg_fsm_tb;
     function automatic logic [4:0] search_controls(input int n);
         if (n <= 2)               return 5'b10000;
         if (n <= 6)               return 5'b11000;
-        if (n <= 18)              return {1'b1, n[0], 3'b000};
-        if (n == 19)              return 5'b11100;
-        if (n < READY_EDGE)       return 5'b00110;
+        if (n <= 24)              return {1'b1, (n - 7) % 3 != 2, 3'b000};
+        if (n == 25)              return 5'b11100;
+        if (n < WAIT_EDGE)        return 5'b00110;
+        if (n < READY_EDGE)       return 5'b00100;
         return 5'b00101;
     endfunction
 
@@ -107,7 +110,8 @@ module rimreg_fsm_tb;
         if (n <= 2)               return 5'b10000;
         if (n <= 6)               return 5'b11000;
         if (n == 7)               return 5'b11100;
-        if (n < SKIP_READY)       return {2'b00, half_run, 2'b10};
+        if (n < SKIP_WAIT)        return {2'b00, half_run, 2'b10};
+        if (n < SKIP_READY)       return {2'b00, half_run, 2'b00};
         return {2'b00, half_run, 2'b01};
     endfunction
 
@@ -137,7 +141,7 @@ module rimreg_fsm_tb;
             check(seen === search_controls(n),
                   $sformatf("%s: edge %0d, cal eq half soft ready = %b, expected %b",
                             name, n, seen, search_controls(n)));
-            if (n <= 8)
+            if (n <= 9)
                 check(trim === 6'd0,
                       $sformatf("%s: edge %0d, trim = %b before the first trial",
                                 name, n, trim));
@@ -273,18 +277,18 @@ module rimreg_fsm_tb;
         // Edges count from en rising. The stored code is {1, 01010} and the
         // search in progress would find {0, 10100}. The skip enable that
         // follows each abort must apply:
-        //   edge 18 + 50 ns   last decision                  old code
-        //   edge 19 + 99 ns   1 ns before the store edge     old code
-        //   edge 20           on the store edge              old code
-        //   edge 20 + 1 ns    written, select not flipped    old code
-        //   edge 20 + 50 ns   first soft cycle               old code
-        //   edge 21 + 50 ns   after the select flip          new code
-        late_abort(18, 50.0, 1'b0, "abort in last decision");
-        late_abort(19, 99.0, 1'b0, "abort 1 ns before store edge");
-        late_abort(20,  0.0, 1'b0, "abort on store edge");
-        late_abort(20,  1.0, 1'b0, "abort 1 ns after store edge");
-        late_abort(20, 50.0, 1'b0, "abort in first soft cycle");
-        late_abort(21, 50.0, 1'b1, "abort after select flip");
+        //   edge 24 + 50 ns   last decision                  old code
+        //   edge 25 + 99 ns   1 ns before the store edge     old code
+        //   edge 26           on the store edge              old code
+        //   edge 26 + 1 ns    written, select not flipped    old code
+        //   edge 26 + 50 ns   first soft cycle               old code
+        //   edge 27 + 50 ns   after the select flip          new code
+        late_abort(24, 50.0, 1'b0, "abort in last decision");
+        late_abort(25, 99.0, 1'b0, "abort 1 ns before store edge");
+        late_abort(26,  0.0, 1'b0, "abort on store edge");
+        late_abort(26,  1.0, 1'b0, "abort 1 ns after store edge");
+        late_abort(26, 50.0, 1'b0, "abort in first soft cycle");
+        late_abort(27, 50.0, 1'b1, "abort after select flip");
 
         // Skip after reset
         @(posedge clk);

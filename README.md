@@ -15,7 +15,7 @@ calibration the inputs are tied to vref, the pass gate is held at vin, the
 Miller capacitors are parked, and stages 1 and 2 form an open-loop
 comparator. A successive-approximation FSM reads it through an auto-zeroed
 translator and sets a 6-bit sign-magnitude current-steering DAC in the
-stage-1 load, two clock cycles a bit.
+stage-1 load, three clock cycles a bit (two equalise, one integrate).
 
 ```
  vref ──┬───────────────────────── soft-start ramp ──┐
@@ -29,57 +29,118 @@ stage-1 load, two clock cycles a bit.
    n2 ─► translator ─► FSM (clk, rst_n, en, cal_skip) ─► level shifters ─► control decode
 ```
 
-## 1. Results at typical
+## 1. Results at the three corners
 
-The table gives the figures of the specification's rows at the typical
-corner (tt, 3.3 V, 27 C) on the schematic with estimated wire loads. Each
-figure names the run that made it: `signoff sim signoff/rimreg.toml BENCH
---corner typical`, on the commit that carries this table. The rows of the
-other corners and those not met yet are in `signoff/pending`.
+The table gives, for every row of the sign-off, its worst figure over
+typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff,
+3.6 V, 100 C), where it occurred, its margin to the nearest limit, its
+status and the netlist it came from: `extracted core` where the row's
+bench holds the drawn core and simulated its extraction, `schematic` where
+only hand-written netlists were simulated, `RTL` for the logic bench and
+`not built` for a row whose bench does not exist yet.
+It was written by `python3 tools/results_table.py
+signoff/rimreg.toml build/signoff/rimreg/report.json signoff/rimreg_core.toml
+build/signoff/rimreg_core/report.json` from the runs `signoff run
+signoff/rimreg.toml` and `signoff run signoff/rimreg_core.toml` that
+`.ci/run` made on a clean clone of commit 41b35ed, which differs from the
+commit carrying this table only in this README and in the wording of the
+pending list, the design review and the design failures. In the
+rimreg run every bench that holds the core simulated its extraction; the
+tool labels those rows `schematic` in its row text, and its notes list the
+blocks that were simulated from SPICE (all but the core). Rows that fail
+are listed in `signoff/pending` with their reasons.
 
-| Row | Limit | Typical | Bench |
-|---|---|---|---|
-| function_typical: output error after trim, worst of 0.1, 1 and 5 mA | within ±20 mV | -1.0 mV | function |
-| offset_trimmed: input offset after trim, 12 mismatch samples | within ±1.2 mV | -0.78 to 1.36 mV (1 of 12 outside) | trim |
-| offset_untrimmed: input offset before trim, reported | none | -6.60 to 9.07 mV | trim |
-| output_accuracy: output error at 1 mA after trim, 12 samples | within ±20 mV | -4.4 to 4.5 mV | trim |
-| trim_span: trim range, the smaller direction | at least 20 mV | 26.1 mV | span |
-| phase_margin: 0.1 to 5 mA | at least 50 deg | 58.8 to 66.4 deg, crossover near 1.8 MHz | loop |
-| undershoot: 0.1 to 5 mA in 1 us | at most 250 mV | 11.4 mV | loadstep |
-| startup: enable to 2 % at 5 mA, trim included | at most 4 us | 2.48 us | startup |
-| psrr_dc at 1 mA | at least 55 dB | 63.7 dB | psrr |
-| psrr_100k at 1 mA | at least 25 dB | 51.4 dB | psrr |
-| quiescent: no load, clock stopped | at most 80 uA | 71.0 uA | quiescent |
-| powerdown at 100 C (stretch) | at most 100 nA | 58.9 nA | powerdown |
-| logic_bench: failed checks | 0 | 0 | logic |
-| logic_reset: unknown outputs after reset | 0 | 0 | logic |
-| model_agreement, trim_record | | not built yet | model |
-| flow_violations, flow_setup, flow_hold | | not built yet | flow |
-
-The project's own rows at typical are met, among them a peak of 1.83 V
-from release to regulation (function), 1.83 V at start-up with 5 mA, a
-second burst 0.5 us after the first (peak 1.83 V, error -0.3 mV), no rise
-of vout beyond 1 mV when en falls at 5 mA with the clock stopped or running, and 0.35 %
-of DAC line error at the MSB trial. At typical the Cc1 loop has 48 degrees
-or more and the Cc0 loop 54 degrees or more from no load to 5 mA, and the
-whole loop 47.6 degrees with no load (loop). trim_reltol moves the trimmed
-offset by 0.00001 mV for a tenfold tighter reltol.
+| Row | Worst figure, where (limit) | Margin | Status | Netlist |
+|---|---|---|---|---|
+| function_typical | 7.509 mV at typical (at least -20, at most 20) | 12.49 mV | pass | extracted core |
+| function | 13.592 mV at slow_cold (at least -20, at most 20) | 6.408 mV | pass | extracted core |
+| offset_trimmed | -2.285426 mV at fast_hot sample 11 (at least -1.2, at most 1.2) | -1.085 mV | fail | extracted core |
+| output_accuracy | -4.409 mV at typical sample 9 (at least -20, at most 20) | 15.59 mV | pass | extracted core |
+| trim_span | 26.257 mV at typical (at least 20) | 6.257 mV | pass | extracted core |
+| phase_margin | 75.5035 deg at fast_hot iload=0.0001 (at least 50) | 25.5 deg | pass | extracted core |
+| undershoot | 66.606 mV at fast_hot (at most 250) | 183.4 mV | pass | extracted core |
+| startup | 3.510095 us at slow_cold (at most 4) | 0.4899 us | pass | extracted core |
+| psrr_dc | 67.26717 dB at typical (at least 55) | 12.27 dB | pass | extracted core |
+| psrr_100k | 22.64225 dB at fast_hot (at least 25) | -2.358 dB | fail | extracted core |
+| quiescent | 77.56587 uA at typical (at most 80) | 2.434 uA | pass | extracted core |
+| model_agreement | there is no [[bench]] named model yet |  | fail | not built |
+| trim_record | there is no [[bench]] named model yet |  | fail | not built |
+| logic_bench | 0 at typical (at most 0) | 0 | pass | RTL |
+| logic_reset | 0 at typical (at most 0) | 0 | pass | RTL |
+| flow_violations | there is no [[bench]] named flow yet |  | fail | not built |
+| flow_setup | there is no [[bench]] named flow yet |  | fail | not built |
+| flow_hold | there is no [[bench]] named flow yet |  | fail | not built |
+| release_peak | 1.816474 V at slow_cold (at most 1.85) | 0.03353 V | pass | extracted core |
+| startup_peak | 1.822115 V at fast_hot (at most 1.85) | 0.02789 V | pass | extracted core |
+| release_hot_peak | 1.81947 V at fast_hot iload=0 (at most 1.85) | 0.03053 V | pass | extracted core |
+| release_hot_settled | -1.758 mV at fast_hot iload=0.0001 (at least -20, at most 20) | 18.24 mV | pass | extracted core |
+| enoff_vout | -2.168 mV at fast_hot clock_stops=0 (at most 10) | 12.17 mV | pass | extracted core |
+| enoff_supply | 0.3453134 uA at fast_hot clock_stops=1 (at most 1) | 0.6547 uA | pass | extracted core |
+| gap_peak | 1.811592 V at slow_cold (at most 1.85) | 0.03841 V | pass | extracted core |
+| gap_output | -2.048 mV at fast_hot (at least -20, at most 20) | 17.95 mV | pass | extracted core |
+| phase_margin_noload | 53.8047 deg at fast_hot iload=0 (at least 45) | 8.805 deg | pass | extracted core |
+| miller_cc1_margin | 64.9496 deg at slow_cold iload=0.001 (at least 45) | 19.95 deg | pass | extracted core |
+| miller_cc0_margin | 42.8507 deg at slow_cold iload=0 (at least 45) | -2.149 deg | fail | extracted core |
+| dac_line_msb | 2.654033 % at slow_cold (at most 1) | -1.654 % | fail | extracted core |
+| trim_reltol | 1e-06 mV at typical (at most 0.02) | 0.02 mV | pass | extracted core |
+| n2_headroom | 0.7548162 V at slow_cold (at least 0.5) | 0.2548 V | pass | extracted core |
+| ramp_end | 5.653 mV at slow_cold (at least -10, at most 10) | 4.347 mV | pass | extracted core |
+| ready_error_5ma | 22.308 mV at typical (at least -36, at most 36) | 13.69 mV | pass | extracted core |
+| ready_after_5ma | 22.90098 mV at slow_cold (at most 36) | 13.1 mV | pass | extracted core |
+| ready_error_light | 4.807 mV at typical (at least -36, at most 36) | 31.19 mV | pass | extracted core |
+| ready_after_light | 4.806528 mV at typical (at most 36) | 31.19 mV | pass | extracted core |
+| stage1_gain | 42.05428 dB at slow_cold (at least 38) | 4.054 dB | pass | extracted core |
+| finite_gain | 0.1744932 mV at fast_hot sample 4 (at most 0.1) | -0.07449 mV | fail | extracted core |
+| clockstop_peak | 1.824485 V at fast_hot iload=0.005 (at most 1.85) | 0.02552 V | pass | extracted core |
+| clockstop_ready | 0 at typical iload=0.0001 (at most 0) | 0 | pass | extracted core |
+| clockstop_soft | 0 at typical iload=0.0001 (at most 0) | 0 | pass | extracted core |
+| clockstop_output | -1.146 mV at slow_cold iload=0.0001 (at least -20, at most 20) | 18.85 mV | pass | extracted core |
+| shifter_delay | 3.284266 ns at slow_cold (at most 5) | 1.716 ns | pass | schematic |
+| shifter_leakage | 0.2473476 nA at fast_hot (at most 0.3) | 0.05265 nA | pass | schematic |
+| shifter_leakage_nologic | 0.1947716 nA at fast_hot (at most 0.3) | 0.1052 nA | pass | schematic |
+| shifter_nologic | 0 at typical (at most 0) | 0 | pass | schematic |
+| shifter_nologic_mismatch | 0 at typical sample 1 (at most 0) | 0 | pass | schematic |
+| translator_step_up | 0.5 mV at typical (at most 1) | 0.5 mV | pass | schematic |
+| translator_step_down | 1 mV at typical (at most 1) | 0 mV | pass | schematic |
+| translator_gated | 6.07162 mV at slow_cold (at most 100) | 93.93 mV | pass | schematic |
+| translator_disabled | 0.001573 mV at typical (at most 100) | 100 mV | pass | schematic |
+| translator_supply_disabled | 1.41601 nA at fast_hot (at most 5) | 3.584 nA | pass | schematic |
+| control_decode | 0 at typical (at most 0) | 0 | pass | schematic |
+| control_deadtime_fb | 4.9 ns at fast_hot (at least 2) | 2.9 ns | pass | schematic |
+| control_deadtime_ramp | 4.9 ns at fast_hot (at least 2) | 2.9 ns | pass | schematic |
+| control_leakage | 0.716595 nA at fast_hot (at most 3) | 2.283 nA | pass | schematic |
+| nologic_vout | 0.03104841 mV at fast_hot (at most 50) | 49.97 mV | pass | extracted core |
+| nologic_controls | 0 at typical (at most 0) | 0 | pass | extracted core |
+| nologic_supply | 5.668937 nA at fast_hot (at most 1000) | 994.3 nA | pass | extracted core |
+| softstart_error | 0.78 mV at fast_hot (at least -10, at most 10) | 9.22 mV | pass | schematic |
+| softstart_error_temp | 1.778 mV at slow_cold temp=100 (at least -10, at most 10) | 8.222 mV | pass | schematic |
+| softstart_mismatch | 5.242 mV at typical sample 7 (at least -10, at most 10) | 4.758 mV | pass | schematic |
+| softstart_settle | 373.2264 ns at slow_cold temp=100 (at most 450) | 76.77 ns | pass | schematic |
+| softstart_overshoot | 2.901288 mV at fast_hot temp=100 (at most 5) | 2.099 mV | pass | schematic |
+| softstart_drift | 0.179 mV at slow_cold (at least -2, at most 2) | 1.821 mV | pass | schematic |
+| softstart_on | 2.818783 uA at slow_cold (at least 2, at most 4) | 0.8188 uA | pass | schematic |
+| softstart_off | 1.695587 nA at slow_cold temp=100 (at most 3) | 1.304 nA | pass | schematic |
+| softstart_hold | 0.02195306 mV at typical (at most 3) | 2.978 mV | pass | schematic |
+| core_span | 26.257 mV at typical (at least 20) | 6.257 mV | pass | extracted core |
 
 ## 2. Set-up
 
-The project needs these tools on the path: ngspice 45 with XSPICE and the
-Icarus cosimulation library, Icarus Verilog, Yosys, Python 3 with numpy and
-pytest, and `signoff`, the project's sign-off command. The kit is sky130A
-under `$PDK_ROOT`.
+The project needs these tools on the path: ngspice 45 with XSPICE, KLU and
+the Icarus cosimulation library, Icarus Verilog, Yosys, Magic, Python 3
+with numpy and pytest, and `signoff`, the project's sign-off command. The
+kit is sky130A under `$PDK_ROOT`.
 
 ```
-make sim      # the whole regulator, calibration included, at typical
-make check    # FSM benches and the Python tests
+make sim         # the whole regulator, calibration included, at typical
+make check       # FSM benches and the Python tests
+make layout      # the core's GDS, build/layout/rimreg_core.gds
+make layout-png  # doc/rimreg_core_layout.png from that GDS
 ```
 
-`signoff run signoff/rimreg.toml` is the sign-off. Its last line is the
-verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every
-item that failed is listed in `signoff/pending`.
+`signoff run signoff/rimreg.toml` and `signoff run signoff/rimreg_core.toml`
+are the sign-off, after `make layout`; `.ci/run` makes both. The last line
+of each is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF
+OPEN` means every item that failed is listed in `signoff/pending`.
 
 ## 3. Layout of the repository
 
@@ -87,41 +148,21 @@ The table lists the folders.
 
 | Folder | Contents |
 |---|---|
-| netlist/ | one block a file; rimreg_analog and rimreg are the levels above |
+| netlist/ | one block a file; rimreg_analog and rimreg are the levels above; rimreg_dac.py writes the DAC |
+| layout/ | the core's Magic script and the PNG renderer |
+| tools/ | results_table.py, which writes the table of results from signoff's reports |
 | rtl/, tb/ | calibration FSM, its cosimulation wrapper and its benches |
 | bench/ | ngspice decks of the regulator, block benches, loop-gain tool |
 | signoff/ | configuration, the locked limits, pending items |
 | tests/ | pytest of the measurement code, test cases, planted faults |
-| doc/ | design review, design failures |
+| doc/ | design review, design failures, the core layout PNG |
 
 ## 4. CPU time
 
-Every ngspice run uses one thread. The table gives the time of one run of
-each bench, measured as the wall time of single-threaded runs made seven
-side by side on eight cores (so a little above their CPU time), and the
-number of runs that `signoff run` makes of it over the three corners,
-mismatch samples and load points.
-
-| Bench | One run | Runs | Total |
-|---|---|---|---|
-| trim (whole regulator, 7 us, reltol 1e-4) | 110 s | 36 | 66 min |
-| enoff | 70 s | 6 | 7 min |
-| gap | 80 s | 3 | 4 min |
-| startup | 65 s | 3 | 3.3 min |
-| powerdown | 60 s | 3 | 3 min |
-| function | 60 s | 3 | 3 min |
-| trim_reltol (two runs) | 150 s | 1 | 2.5 min |
-| release | 70 s | 2 | 2.3 min |
-| loadstep | 30 s | 3 | 1.5 min |
-| loop (six AC runs) | 8 s | 18 | 2.4 min |
-| quiescent | 40 s | 1 | 0.7 min |
-| span, and its planted fault | 15 s | 6 | 1.5 min |
-| psrr | 2 s | 3 | 0.1 min |
-| logic, and its planted fault | under 1 s | 2 | |
-
-The whole regulator takes about 8 s of CPU for each microsecond of
-transient at reltol 1e-4 and 4.5 s at the default, the FSM cosimulation
-included. One whole `.ci/run` on a clean clone of the commit before this
-table's last edit took 16 min of wall time and 95 min of CPU on 8 cores,
-and ended SIGNOFF OPEN with the two planted faults caught. On 2 cores the
-same CPU time comes to about 50 min.
+Every ngspice run uses one thread. That `.ci/run` on a clean clone of
+commit 41b35ed took 29.0 min of wall time and 205 min of CPU on 8 cores, and ended
+SIGNOFF OPEN for rimreg (every failing row pending) and SIGNOFF PASS for
+rimreg_core, with the three planted faults caught. On 2 cores the same CPU
+time comes to about 105 min. The trim bench, 36 runs of 9.3 us of the
+whole regulator on the extracted core at reltol 1e-4, takes most of it;
+its time per run was not measured apart in that run.
