@@ -13,7 +13,7 @@ set size(tail)     {2.6  2}      ;# xtd xtl1-6
 set size(pair)     {10   2}      ;# xa1 xa2 xb1 xb2, two fingers each
 set size(load)     {1    8}      ;# xl1a-d xl2a-d
 set size(eq)       {0.84 0.5}    ;# xeq
-set size(eqd)      {0.42 0.5}    ;# xeqd
+set size(eqd)      {0.42 0.5}    ;# xeqd xeqe
 set size(crn)      {2    0.5}    ;# xcrn
 set size(crp)      {0.84 0.5}    ;# xcrp
 set size(input2)   {1    8}      ;# xin1-8
@@ -24,7 +24,7 @@ set size(sink)     {1    8}      ;# xsk1-2 xskf1-3 xaz1-3
 set size(qs)       {2.6  2}      ;# xqs
 set size(qd)       {1    8}      ;# xqd
 set size(zs)       {0.84 0.5}    ;# xzs
-set size(zd)       {0.42 0.5}    ;# xzd
+set size(zd)       {0.42 0.5}    ;# xzd xze
 set size(dsn)      {1    0.5}    ;# xdsn
 set size(dsp)      {2    0.5}    ;# xdsp
 set size(s0)       {4    0.5}    ;# xs0
@@ -276,12 +276,14 @@ row switches_n nmos [list \
     [dummy n tg 1 vss] \
     [mos n rs 1 {park ipark} hold] \
     [mos n dsn 1 {n2 nd0} hold_b] \
-    [mos n zd 1 {gz gz} eqn2_b] \
+    [mos n zd 1 {n2 n2} eqn2_b] \
     [mos n zs 1 {n2 gz} eqn2] \
+    [mos n zd 1 {gz gz} eqn2_b] \
     [mos n crp 1 {vref cn1} hold] \
     [mos n crn 1 {cn1 n1} hold_b] \
     [mos n eqd 1 {n1 n1} eq_b] \
     [mos n eq 1 {n1 d1} eq] \
+    [mos n eqd 1 {d1 d1} eq_b] \
     [mos n tg 1 {inp vref} selref] \
     [mos n tg 1 {inp div} selfb] \
     [mos n tg 1 {inm vref} selvref] \

@@ -40,9 +40,13 @@ xl2d  n1    d1    nsn  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=8   ad=0.29  a
 xrd   nsd   vss   vss  sky130_fd_pr__res_high_po w=1.41 l=20.5                                                 $ 5k: sets the DAC attenuation near 6x
 xrn   nsn   vss   vss  sky130_fd_pr__res_high_po w=1.41 l=20.5   $ as xrd, the n1 side
 
-* ---- equalise switch and half-size dummy ----
-xeq   n1    eq    d1   vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26  ps=2.26   $ equalises n1 and d1, twice the dummy xeqd
-xeqd  n1    eq_b  n1   vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ takes back half the channel charge from each side
+* ---- equalise switch and half-size dummies ----
+* Each side gets its own dummy. The mirror copies any charge left on d1
+* into n1 with the opposite sign, so a dummy on n1 alone left the release
+* kick in the decision (about one LSB at fast_hot on the extracted core).
+xeq   n1    eq    d1   vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26  ps=2.26   $ equalises n1 and d1, twice each dummy
+xeqd  n1    eq_b  n1   vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ takes back the half of xeq's charge on n1
+xeqe  d1    eq_b  d1   vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ takes back the half on d1
 
 * ---- n1 capacitor, in regulation only ----
 * In calibration and power-down the plate is parked on vref, within a few

@@ -53,7 +53,8 @@ xqd   gq    gq    vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=8   ad=0.29  a
 
 * ---- auto-zero ----
 xzs   n2    eqn2  gz   vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26  ps=2.26   $ diode in each equalise cycle
-xzd   gz    eqn2_b gz  vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ half-size dummy
+xzd   gz    eqn2_b gz  vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ half-size dummy on gz
+xze   n2    eqn2_b n2  vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ half-size dummy on n2, which the decision reads
 xcz   gz    vss   sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                                          $ 50 fF: 7 mV of switch charge before the dummy
 
 * ---- n2 damping ----
