@@ -1,10 +1,10 @@
-* trim: input offset before and after the search, the output at 1 mA, and the stage-1 balance
+* trim: input offset before and after the search, the output at 1 mA, the stage-1 balance and the comparator threshold
 .include ../netlist/rimreg.sp
 .include env.sp
 .include trim_setup.sp
 
 .control
-tran 2n 9.3u
+tran 2n 12.2u
 let diff = v(xdut.xana.xcore.inp) - v(xdut.xana.xcore.inm)
 let stage1 = v(xdut.xana.xcore.n1) - v(xdut.xana.xcore.d1)
 meas tran offb avg diff from=2.9u to=3.2u
@@ -21,4 +21,18 @@ let n1_d1_mv         = 1000*n1a
 * so dividing by 80 bounds it.
 let finite_gain_bound_mv = abs(n1_d1_mv)/80
 print offset_before_mv offset_after_mv vout_error_mv n1_d1_mv finite_gain_bound_mv
+
+* ---- decisions of both searches, for bench/comparator.py ----
+let equalise = v(xdut.eq)
+let stage2   = v(xdut.xana.n2)
+let halfunit = v(xdut.half)
+let code5    = v(xdut.t5)
+let code4    = v(xdut.t4)
+let code3    = v(xdut.t3)
+let code2    = v(xdut.t2)
+let code1    = v(xdut.t1)
+let code0    = v(xdut.t0)
+set wr_singlescale
+set wr_vecnames
+wrdata decisions.txt equalise stage2 diff halfunit code5 code4 code3 code2 code1 code0
 .endc

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------
-* trim_setup.sp    two enables at 1 mA: reset code, then a search
+* trim_setup.sp    enables at 1 mA: reset code, search, probed search
 * ------------------------------------------------------------------------
 * The first enable reuses the reset code with cal_skip, so its offset is
 * the untrimmed one with the half unit dumped. The second enable searches.
@@ -7,6 +7,12 @@
 * slow_cold sample, falls with a time constant near 0.3 us. The reset code
 * is read about 2 us after its release, which is enough for a figure that
 * is only reported.
+*
+* A third enable, after the regulated read, searches again with 2 uA fed
+* into the feedback-side input, a few mV across its select gate. Its
+* decisions against those of the second search give the comparator's
+* gain to the input, so its threshold can be stated in mV. The probe
+* current is zero until 9.4 us.
 
 .option reltol=1e-4
 
@@ -16,5 +22,7 @@ bload vout  0 i = v(iset)*min(1, max(v(vout), 0)/0.3)
 
 vclk  sclk  0 pulse(0 {vlogic} 50n 1n 1n 49n 100n)
 vrst  srst  0 pwl(0 0 150n 0 151n {vlogic})
-ven   sen   0 pwl(0 0 300n 0 301n {vlogic} 3.2u {vlogic} 3.201u 0 3.5u 0 3.501u {vlogic})
+ven   sen   0 pwl(0 0 300n 0 301n {vlogic} 3.2u {vlogic} 3.201u 0 3.5u 0 3.501u {vlogic}
++                9.35u {vlogic} 9.351u 0 9.6u 0 9.601u {vlogic})
+iprb  0 xdut.xana.xcore.inp pwl(0 0 9.4u 0 9.5u 2u)
 vskp  sskip 0 pwl(0 {vlogic} 3.3u {vlogic} 3.301u 0)
