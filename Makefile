@@ -5,7 +5,8 @@
 PYTHON ?= python3
 CONFIG := signoff/rimreg.toml
 
-.PHONY: all rtl sim check logic test signoff pending clean layout layout-png
+.PHONY: all rtl sim check logic test signoff pending clean layout layout-png \
+        crossings crossings-blocks crossings-startup
 
 all: rtl
 
@@ -51,6 +52,37 @@ signoff: rtl
 
 pending:
 	cat signoff/pending
+
+# ---- crossing corners, outside CI ----
+CROSSING_CONFIG      := crossings/rimreg_crossings.toml
+CROSSING_CORE_CONFIG := crossings/rimreg_core_crossings.toml
+CROSSINGS_OUT        ?= build/crossings
+
+SUPPLY_CORNERS   := ss_cold_3v6,ff_hot_3v0
+PROCESS_CORNERS  := tt_cold_3v3,tt_hot_3v3,ss_hot_3v0,ff_cold_3v6,sf_cold_3v3,sf_hot_3v3,fs_cold_3v3,fs_hot_3v3
+PASSIVE_CORNERS  := ff_hot_3v6_rchigh,ss_cold_3v0_rclow
+ROOM_CORNERS     := ss_room_3v0,ff_room_3v6,sf_room_3v3,fs_room_3v3
+CROSSING_CORNERS := $(SUPPLY_CORNERS),$(PROCESS_CORNERS),$(PASSIVE_CORNERS)
+STARTUP_CORNERS  := $(CROSSING_CORNERS),$(ROOM_CORNERS)
+
+# A bench whose row misses still prints its figures, so a failure does not
+# stop the benches after it.
+CROSSING_SIM = signoff sim $(1) $(2) --corner $(3) --samples 0 -j 2 --out $(CROSSINGS_OUT)/$(2) \
+               > $(CROSSINGS_OUT)/$(2).txt 2>&1; tail -n 40 $(CROSSINGS_OUT)/$(2).txt
+
+crossings: crossings-blocks crossings-startup
+
+crossings-blocks: rtl layout
+	mkdir -p $(CROSSINGS_OUT)
+	-$(call CROSSING_SIM,$(CROSSING_CONFIG),shifter,$(CROSSING_CORNERS))
+	-$(call CROSSING_SIM,$(CROSSING_CONFIG),translator,$(CROSSING_CORNERS))
+	-$(call CROSSING_SIM,$(CROSSING_CONFIG),control,$(CROSSING_CORNERS))
+	-$(call CROSSING_SIM,$(CROSSING_CONFIG),softstart,$(CROSSING_CORNERS))
+	-$(call CROSSING_SIM,$(CROSSING_CORE_CONFIG),core_span,$(CROSSING_CORNERS))
+
+crossings-startup: rtl layout
+	mkdir -p $(CROSSINGS_OUT)
+	-$(call CROSSING_SIM,$(CROSSING_CONFIG),startup,$(STARTUP_CORNERS))
 
 clean:
 	rm -rf build
