@@ -65,8 +65,8 @@ ROOM_CORNERS     := ss_room_3v0,ff_room_3v6,sf_room_3v3,fs_room_3v3
 CROSSING_CORNERS := $(SUPPLY_CORNERS),$(PROCESS_CORNERS),$(PASSIVE_CORNERS)
 STARTUP_CORNERS  := $(CROSSING_CORNERS),$(ROOM_CORNERS)
 
-# A bench whose row misses still prints its figures, so a failure does not
-# stop the benches after it.
+# A bench whose row misses still prints its figures, and the status is that
+# of tail, so a failure does not stop the benches after it.
 CROSSING_SIM = signoff sim $(1) $(2) --corner $(3) --samples 0 -j 2 --out $(CROSSINGS_OUT)/$(2) \
                > $(CROSSINGS_OUT)/$(2).txt 2>&1; tail -n 40 $(CROSSINGS_OUT)/$(2).txt
 
@@ -74,15 +74,15 @@ crossings: crossings-blocks crossings-startup
 
 crossings-blocks: rtl layout
 	mkdir -p $(CROSSINGS_OUT)
-	-$(call CROSSING_SIM,$(CROSSING_CONFIG),shifter,$(CROSSING_CORNERS))
-	-$(call CROSSING_SIM,$(CROSSING_CONFIG),translator,$(CROSSING_CORNERS))
-	-$(call CROSSING_SIM,$(CROSSING_CONFIG),control,$(CROSSING_CORNERS))
-	-$(call CROSSING_SIM,$(CROSSING_CONFIG),softstart,$(CROSSING_CORNERS))
-	-$(call CROSSING_SIM,$(CROSSING_CORE_CONFIG),core_span,$(CROSSING_CORNERS))
+	$(call CROSSING_SIM,$(CROSSING_CONFIG),shifter,$(CROSSING_CORNERS))
+	$(call CROSSING_SIM,$(CROSSING_CONFIG),translator,$(CROSSING_CORNERS))
+	$(call CROSSING_SIM,$(CROSSING_CONFIG),control,$(CROSSING_CORNERS))
+	$(call CROSSING_SIM,$(CROSSING_CONFIG),softstart,$(CROSSING_CORNERS))
+	$(call CROSSING_SIM,$(CROSSING_CORE_CONFIG),core_span,$(CROSSING_CORNERS))
 
 crossings-startup: rtl layout
 	mkdir -p $(CROSSINGS_OUT)
-	-$(call CROSSING_SIM,$(CROSSING_CONFIG),startup,$(STARTUP_CORNERS))
+	$(call CROSSING_SIM,$(CROSSING_CONFIG),startup,$(STARTUP_CORNERS))
 
 clean:
 	rm -rf build
