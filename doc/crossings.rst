@@ -985,7 +985,10 @@ set on the zero-step decision at the three locked corners only. The
 balance moves with temperature and with the skew between NMOS and PMOS,
 which the locked corners never separate, so at the crossings every small
 decision leans to one side by more than the 1 mV of the rows. Its effect on the trimmed
-offset of the regulator was not simulated at these corners.
+offset of the regulator was not simulated at these corners. For scale,
+the loop bench of section 10.4 gives 88 dB from the input to n2 in
+regulation at ss_hot_3v0. If the comparator of the search has a gain of
+that order, a 20 mV lean at n2 is under 1 uV at the input.
 
 10.3 DAC line at the MSB trial, ss at 3.0 V
 -------------------------------------------
@@ -1024,10 +1027,20 @@ written out, and the waveforms read as follows.
   at 1.77 V, 29 mV under its final value. n2 meanwhile stays between 2.23
   and 2.28 V (2.26 V in regulation), so the loop is settling, not
   slewing.
-- vout passes 1.8 V near 4.35 us, peaks at 1.838 V at 4.77 us and stays
-  within 2 % of its final value from 4.97 us. A slow approach followed by
-  a 38 mV overshoot points at a slow, lightly damped closed loop at this
-  corner. The loop bench was not run at ss_hot_3v0.
+- vout passes 1.8 V near 4.35 us, peaks at 1.838 V at 4.77 us, 38 mV
+  above its final value, and then decays with a time constant of about
+  0.5 us (17.7 mV at 5.5 us, 2.6 mV at 6.5 us). It stays within 2 % from
+  4.97 us.
+
+The loop bench at ss_hot_3v0 and 5 mA (``signoff sim
+crossings/rimreg_crossings.toml loop --corner ss_hot_3v0 --at iload=5e-3
+--samples 0 -j 2``, extracted core) gives 76.5 degrees of phase margin at
+a 334 kHz crossover, with 70.8 and 69.5 degrees in the Cc1 and Cc0 loops.
+The decay after the peak matches that crossover, so the small-signal loop
+is well damped and the overshoot is not ringing. Nothing changes in the
+circuit at the ready edge (the FSM only raises ready in RUN), so the
+overshoot belongs to the response to the hand-over at 3.65 us. Its slow
+second part was not traced further.
 
 At ss_room_3v0 the same figures are 3.61 us, 7.25 mV and 28.2 mV, so at
 ss and 3.0 V they grow with temperature. The README's sign-off run gives
@@ -1041,8 +1054,9 @@ so these figures are expected to move.
 No crossing was run with mismatch, so the rows with samples
 (``shifter_nologic_mismatch``, ``softstart_mismatch``, ``offset_trimmed``
 and the other trim rows) were judged only at the locked corners. No bench
-other than the six above was run at the crossings, and no block was
-changed for the failures of section 10. The reruns of that section (translator,
+other than the six above was run at the crossings, apart from the loop
+bench at ss_hot_3v0 and 5 mA of section 10.4, and no block was changed
+for the failures of section 10. The reruns of that section (translator,
 start-up at ss_cold_3v0_rclow and at ss_hot_3v0) copied the decks of
 this run and changed only their control sections, and the shifter's
 operating points came from a small deck of their own on the same
