@@ -619,42 +619,6 @@ The soft-start bench (``bench/blocks/softstart.sp``) gives these figures.
      - 0.997
      - 0.020
      - none
-   * - softstart_error_temp
-     - none
-     - none
-     - none
-     - none
-     - none
-     - none
-     - none
-     - ``softstart_error``, ``softstart_settle``, ``softstart_overshoot``, ``softstart_drift``, ``softstart_on``, ``softstart_off``, ``softstart_hold``
-   * - softstart_settle
-     - none
-     - none
-     - none
-     - none
-     - none
-     - none
-     - none
-     - ``softstart_error``, ``softstart_settle``, ``softstart_overshoot``, ``softstart_drift``, ``softstart_on``, ``softstart_off``, ``softstart_hold``
-   * - softstart_overshoot
-     - none
-     - none
-     - none
-     - none
-     - none
-     - none
-     - none
-     - ``softstart_error``, ``softstart_settle``, ``softstart_overshoot``, ``softstart_drift``, ``softstart_on``, ``softstart_off``, ``softstart_hold``
-   * - softstart_off
-     - none
-     - none
-     - none
-     - none
-     - none
-     - none
-     - none
-     - ``softstart_error``, ``softstart_settle``, ``softstart_overshoot``, ``softstart_drift``, ``softstart_on``, ``softstart_off``, ``softstart_hold``
 
 The closest approach to a limit is in the runs at the other temperature
 end: ``softstart_overshoot`` reaches 4.53 mV (at most 5) at
@@ -899,13 +863,15 @@ run of commit 41b35ed) gives 2.65 % at slow_cold as the worst of the three.
      - typical, locked, not run
      - 0.709 (tt_hot_3v3)
    * - ss
-     - 0.339 (ss_cold_3v6); 2.650 (ss_cold_3v0_rclow); slow_cold, locked, not run
+     - 0.339 (ss_cold_3v6); 2.650 (ss_cold_3v0_rclow); slow_cold, locked,
+       not run
      - 2.117 (ss_room_3v0)
      - 1.416 (ss_hot_3v0)
    * - ff
      - 0.096 (ff_cold_3v6)
      - 0.203 (ff_room_3v6)
-     - 0.838 (ff_hot_3v0); 0.326 (ff_hot_3v6_rchigh); fast_hot, locked, not run
+     - 0.838 (ff_hot_3v0); 0.326 (ff_hot_3v6_rchigh); fast_hot, locked, not
+       run
    * - sf
      - 0.776 (sf_cold_3v3)
      - 0.789 (sf_room_3v3)
@@ -984,8 +950,9 @@ eq_sw (``xeq2n``, L of 1.5 um) against the dummies, and that length was
 set on the zero-step decision at the three locked corners only. The
 balance moves with temperature and with the skew between NMOS and PMOS,
 which the locked corners never separate, so at the crossings every small
-decision leans to one side by more than the 1 mV of the rows. Its effect on the trimmed
-offset of the regulator was not simulated at these corners. For scale,
+decision leans to one side by more than the 1 mV of the rows. Its effect
+on the trimmed offset of the regulator was not simulated at these
+corners. For scale,
 the loop bench of section 10.4 gives 88 dB from the input to n2 in
 regulation at ss_hot_3v0. If the comparator of the search has a gain of
 that order, a 20 mV lean at n2 is under 1 uV at the input.
@@ -993,20 +960,21 @@ that order, a 20 mV lean at n2 is under 1 uV at the input.
 10.3 DAC line at the MSB trial, ss at 3.0 V
 -------------------------------------------
 
-``dac_line_msb`` is 2.65 % at ss_cold_3v0_rclow, 2.12 % at ss_room_3v0
-and 1.42 % at ss_hot_3v0, against at most 1 %. The unit current at the
-MSB trial is low in each case (90.7 nA against 93.2 nA at
-ss_cold_3v0_rclow). The deck was rerun at ss_cold_3v0_rclow with vin, the
-DAC line and the probe current written out. The line falls from 2.78 V
-at en, is within 10 mV of its final level at about 1.5 us, and during
-the MSB trial (1.65 to 1.75 us) the source-gate voltage of the units is
-still about 2.2 mV short of its final 1.267 V. It settles by 2.0 us. The
-bench's ``dac_line_error_mv`` (5.1 mV there) also holds the 2.8 mV drop
-of vin across the bench's 0.5 ohm supply at 5 mA, which the line follows,
-so it reads 2.8 to 3.7 mV even where the row is met. At ss and 3.6 V the
-source-gate voltage is only about 0.5 mV short (0.34 %). Why the last
-millivolts settle more slowly at 3.0 V was not split further. The DAC
-boost is being reworked, so these figures are expected to move.
+``dac_line_msb`` is 2.65 % at ss_cold_3v0_rclow, 2.12 % at ss_room_3v0 and
+1.42 % at ss_hot_3v0, against at most 1 %. The unit current at the MSB
+trial is low in each case (90.7 nA against 93.2 nA at ss_cold_3v0_rclow).
+The deck was rerun at ss_cold_3v0_rclow with vin, the DAC line and the
+probe current written out. The line falls from 2.78 V at en. The
+source-gate voltage of the units comes within 10 mV of its final 1.267 V
+at 1.56 us, within 2 mV at 1.70 us and within 1 mV at 1.76 us, just after
+the MSB trial (1.65 to 1.75 us), over which it is 2.2 mV short on average.
+The bench's ``dac_line_error_mv`` (5.1 mV there) also holds the 2.8 mV
+drop of vin across the bench's 0.5 ohm supply at 5 mA, which the line
+follows, so it reads 2.8 to 3.7 mV even where the row is met. At ss, -40 C
+and 3.6 V the bench reads 3.07 mV, about 0.3 mV once the drop of vin is
+taken off (0.34 %). Why the last millivolts settle more slowly at 3.0 V
+was not split further. The DAC boost is being reworked, so these figures
+are expected to move.
 
 10.4 Start-up at ss_hot_3v0
 ---------------------------

@@ -16,6 +16,7 @@ temperature, the locked corners named where they were not run.
 
 import re
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
@@ -43,13 +44,13 @@ def rows_of(bench):
     return found
 
 
-def runs_of(text):
+def runs_of(text, bench):
     """Corner to figures, keeping the run at the corner's own temperature."""
     temps = {corner["name"]: corner["temp"] for corner in tomllib.loads(Path(CORNERS).read_text())["corner"]}
     runs = {}
     for line in text.splitlines():
         match = RUN.match(line)
-        if not match or "=" not in match["figures"]:
+        if not match or match["bench"] != bench or "=" not in match["figures"]:
             continue
         at = dict(word.split("=", 1) for word in match["at"].split() if "=" in word)
         if "temp" in at and float(at["temp"]) != temps.get(match["corner"]):
@@ -69,6 +70,11 @@ def shown(text, row):
     if abs(value) < 10:
         return f"{value:.3f}"
     return f"{value:.2f}" if abs(value) < 100 else f"{value:.1f}"
+
+
+def cell(text, first="     - "):
+    return textwrap.fill(text, width=76, initial_indent=first, subsequent_indent=" " * len(first),
+                         break_long_words=False, break_on_hyphens=False)
 
 
 def limit_text(row):
@@ -91,7 +97,7 @@ def table(bench, folder):
     log = folder / f"{bench}.txt"
     if not log.exists():
         return f"(no run of {bench} in {folder})\n"
-    rows, runs = rows_of(bench), runs_of(log.read_text())
+    rows, runs = rows_of(bench), runs_of(log.read_text(), bench)
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Corner"]
     for row in rows:
         unit = f" ({row['unit']})" if row["unit"] else ""
@@ -105,7 +111,7 @@ def table(bench, folder):
             lines.append(f"     - {shown(text, row)}")
             if missed(row, text):
                 misses.append(f"``{row['name']}``")
-        lines.append(f"     - {', '.join(misses) or 'none'}")
+        lines.append(cell(", ".join(misses) or "none"))
     return "\n".join(lines) + "\n"
 
 
@@ -114,7 +120,7 @@ def grid(folder, figure="dac_line_error_pct"):
     log = folder / "startup.txt"
     if not log.exists():
         return "(no run of startup)\n"
-    runs = runs_of(log.read_text())
+    runs = runs_of(log.read_text(), "startup")
     cells = {}
     for corner in tomllib.loads(Path(CORNERS).read_text())["corner"]:
         if corner["name"] in runs:
@@ -127,7 +133,7 @@ def grid(folder, figure="dac_line_error_pct"):
     lines += [f"     - {temp} C" for temp in temps]
     for process in ["tt", "ss", "ff", "sf", "fs"]:
         lines.append(f"   * - {process}")
-        lines += [f"     - {'; '.join(cells.get((process, temp), ['none']))}" for temp in temps]
+        lines += [cell("; ".join(cells.get((process, temp), ["none"]))) for temp in temps]
     return "\n".join(lines) + "\n"
 
 
