@@ -155,10 +155,10 @@ configurations without error.
 2. Runs
 =======
 
-The figures of sections 3 to 9 come from one run of ``make crossings``
-on commit f27d6d4, whose circuit is that of 5aa7510. The commit that
-adds this document changes nothing that the run depends on. For each
-bench the target runs
+The figures of sections 3 to 9 come from one run of ``make crossings`` on
+commit f27d6d4, whose circuit is that of 5aa7510. Later commits change
+only this document, the table tool and the form of the target's recipe.
+For each bench the target runs
 
 ::
 
@@ -951,10 +951,9 @@ set on the zero-step decision at the three locked corners only. The
 balance moves with temperature and with the skew between NMOS and PMOS,
 which the locked corners never separate, so at the crossings every small
 decision leans to one side by more than the 1 mV of the rows. Its effect
-on the trimmed offset of the regulator was not simulated at these
-corners. For scale,
-the loop bench of section 10.4 gives 88 dB from the input to n2 in
-regulation at ss_hot_3v0. If the comparator of the search has a gain of
+on the trimmed offset of the regulator was not simulated at these corners.
+For scale, the loop bench of section 10.4 gives 88 dB from the input to n2
+in regulation at ss_hot_3v0. If the comparator of the search has a gain of
 that order, a 20 mV lean at n2 is under 1 uV at the input.
 
 10.3 DAC line at the MSB trial, ss at 3.0 V
