@@ -13,7 +13,9 @@ where code is the signed trial code (sign bit set for negative) and vin
 the input difference inp - inm. The bench runs two searches, the second
 with a few mV of probe across the feedback-side select gate, so a, b and
 d0 follow from a least-squares fit over the decisions whose n2 step stays
-small. The threshold is the input difference at which the comparator
+small. The
+step is taken from the sample before equalise falls to the last sample
+before it rises, so the release kick counts. The threshold is the input difference at which the comparator
 balances with the code of the regulated read, half unit included:
 
     threshold = -(a * code_final + d0) / b
@@ -35,9 +37,9 @@ COLUMNS = ["time", "equalise", "stage2", "diff", "halfunit",
 
 DECIDE_MIN = 50e-9       # one clock cycle is 100 ns
 DECIDE_MAX = 150e-9
-LINEAR_STEP = 0.3        # V of n2 step kept in the fit
+LINEAR_STEP = 0.4        # V of n2 step kept in the fit
 READ_DELAY = 0.5e-6      # regulated code read after the last decision
-MIN_POINTS = 5
+MIN_POINTS = 4
 MIN_PROBE = 0.5e-3       # V between the two searches' mean inputs
 
 
@@ -114,7 +116,7 @@ def decisions(data):
 
 
 def split_searches(found):
-    """Decisions in runs of consecutive clock cycles; two runs expected."""
+    """Decisions in runs of consecutive clock cycles: the search, then the probed one."""
     searches = []
     for decision in found:
         if searches and decision["start"] - searches[-1][-1]["end"] < 0.5e-6:

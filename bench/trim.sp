@@ -4,7 +4,7 @@
 .include trim_setup.sp
 
 .control
-tran 2n 12.2u
+tran 2n 12u
 let diff = v(xdut.xana.xcore.inp) - v(xdut.xana.xcore.inm)
 let stage1 = v(xdut.xana.xcore.n1) - v(xdut.xana.xcore.d1)
 meas tran offb avg diff from=2.9u to=3.2u
