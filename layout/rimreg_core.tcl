@@ -48,7 +48,7 @@ set capacitor(cc0)  {29.5 29.5}  ;# xc0a-e
 set capacitor(cn1)  {29.5 29.5}  ;# xcn1a-e
 set capacitor(cc1)  {19   19}    ;# xc1 of rimreg_miller
 set capacitor(damp) {20   20}    ;# xcd
-set capacitor(az)   {15   15}    ;# xcz
+set capacitor(az)   {5    5}     ;# xcz
 
 # ========================================================================
 # Drawing rules

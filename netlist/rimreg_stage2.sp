@@ -52,14 +52,10 @@ xqs   gq    itail vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=2.6  l=2   ad=0.754 a
 xqd   gq    gq    vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=8   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ unit diode, so each gq sink unit carries the 1 uA of xqs
 
 * ---- auto-zero ----
-* gz follows n2 through about 6 fF of overlap and wiring. With 50 fF on
-* gz it followed by 4.5 %, so a sample whose n2 stored 0.27 V below its
-* regulation level came out of the search with n1 12 mV from d1. The
-* 0.45 pF plate cuts that to about 1 %.
 xzs   n2    eqn2  gz   vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26  ps=2.26   $ diode in each equalise cycle
 xzd   gz    eqn2_b gz  vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ half-size dummy on gz
 xze   n2    eqn2_b n2  vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ half-size dummy on n2, which the decision reads
-xcz   gz    vss   sky130_fd_pr__cap_mim_m3_1 w=15 l=15                                                        $ 0.45 pF: n2 couples about 6 fF into gz
+xcz   gz    vss   sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                                          $ 50 fF: 7 mV of switch charge before the dummy
 
 * ---- n2 damping ----
 * 600 k to a 0.8 pF plate gives n2 a finite resistance above 330 kHz and
