@@ -260,27 +260,29 @@ was 16 % low with a 6 uA boost, and 92 % low with 18 uA, since the two
 larger boost copies put more gate on nref and slowed it further (bench
 ``startup``). Fix for now: no pull-up on the DAC line and the 6 uA boost.
 The MSB trial still sees the line 2.6 % off at slow_cold on the extracted
-core (row ``dac_line_msb`` pending); a boost of the DAC line that the
-sequence ends at the sign decision, whose code is common mode, is the
-next step.
+core. Item 28 gives the boost that replaced it.
 
-24. The trimmed offset shifts negative on the extracted core (open)
+24. The release charge of the equalise switch biased every decision
 ===================================================================
 
 With two equalise cycles the two samples of item 21 trimmed to 0.32 and
 -0.34 mV on the schematic, but with the core on its extracted netlist the
-36 samples run from -2.29 to -0.11 mV, all negative (bench ``trim``, 12
-samples a corner, in the run of the README's table; an earlier run before
-the bias-line pull-ups and the six-cycle soft start gave -1.98 to
-0.76 mV). The 36 samples were not run on the schematic with the final
-circuit, so the share of the extraction is not known. The cause is not
-found yet. The
-extraction adds 5.3 pF of wiring and no resistance, which cannot move a
-settled DC offset, so either the readings are not settled with the added
-capacitance or coupling from the switched control lines acts through the
-switching; neither has been simulated apart, and the comparator's
-threshold is not yet simulated sample by sample. Row ``offset_trimmed``
-stays pending.
+36 samples ran from -2.29 to -0.11 mV, all negative and widest at
+fast_hot (bench ``trim``, 12 samples a corner). Without mismatch at
+fast_hot the trimmed offset was -1.24 mV on the extracted core and
+-0.41 mV on the schematic. The waveforms of the last trial showed the
+cause. The equalise switch had a half-size dummy on n1 only, so at each
+release the half of its channel charge that goes to d1 stayed there. d1
+fell by 4.7 mV and, while it recovered, the load mirror sank less from
+n1, so n1 integrated the kick with the opposite sign. n1 - d1 started the
+decision 3.2 mV high (1.3 mV on the schematic, where d1 recovers faster
+and the integration gain is twice as high) and the comparator read
+positive at the code below the one that balances stage 1. The auto-zero
+switch left its n2 half in the same way, 8 mV on n2. Fix: a half-size
+dummy on d1 and one on n2, so each switch's charge is taken back on both
+sides. n1 - d1 now starts within 0.44 mV and the trimmed offset without
+mismatch is -0.37 mV on the extracted core and -0.38 mV on the schematic
+(both the code below zero with its half unit).
 
 25. The Cc0 loop loses 13 degrees with no load on the extracted core (open)
 ===========================================================================
@@ -300,3 +302,52 @@ about 0.47 MHz, so only about 13 dB of loop gain is left at 100 kHz, and
 schematic and on the extracted core alike (bench ``psrr``). It stays
 pending until the output stage's own rejection or the crossover is
 raised.
+
+27. n2 stored far from its regulation level (finite gain, open)
+===============================================================
+
+The row ``finite_gain`` bounds the difference between the regulated and
+the comparator's offset by abs(n1 - d1) / 80. At fast_hot one sample of
+twelve left n1 11.7 mV from d1 in regulation (bench ``trim``, extracted
+core). Its waveforms show the mechanism. The auto-zero stored n2 at
+0.571 V, while regulation at 1 mA holds n2 at 0.844 V. gz follows n2
+through about 6 fF of overlap and wiring (5.5 fF of it between the n2 and
+gz wires of the layout) against about 130 fF on gz, so it rose by 12.4 mV,
+and the three auto-zeroed sink units took that much more current. In the
+same sample the fixed sink units, at 1.5 V of gate, sit close to triode at
+0.4 to 0.8 V of n2, so the sink current also moves with n2 itself.
+
+A 0.45 pF auto-zero plate in place of the 50 fF one cut the coupling to
+1.3 %, but it made the trim worse. In a sample whose three auto-zeroed
+units were nearly off (gz at 0.41 V) the plate no longer settled within
+the two equalise cycles, n1 came out 42 mV from d1, and after the MSB
+trial the next decision at fast_hot and slow_cold read the wrong side by
+about one LSB (the comparator threshold of those samples was -0.97 and
+-0.96 mV, bench ``trim``, 3 samples a corner). The plate went back to
+50 fF. Row ``finite_gain`` stays pending. The fix in view is a stage-2
+sink whose fixed part carries less than its share, so that the auto-zeroed
+units never run near cut-off and the fixed units stay saturated over the
+n2 range of regulation.
+
+28. A drain-switched boost sink stepped the DAC line as it let go
+=================================================================
+
+The DAC line now gets a boost diode of 75 DAC units on its own node,
+tied to the line by a transmission gate until equalise first falls, which
+is the start of the sign decision. The code of that decision is common
+mode, so the line level does not matter there. The first cut kept the
+old 6 uA sink, one w=12 l=4 device with a switch in its drain, and the
+unit current at the MSB trial was 1.09 % off at slow_cold (bench
+``startup``, extracted core). The w=12 device carried 7.6 % more than three
+w=4 reference sinks (ss, -40 C, a step between model bins), so the tied
+lines ran 3.4 % strong, and as the drain switch opened its gate-drain
+capacitance pulled nref down by 38 mV, so the line rose 12 mV 250 ns
+before the MSB trial. Fix: the sink is three copies of the w=4 l=4
+reference, switched at the gate. Row ``dac_line_msb`` is now 0.42 % at
+worst (typical) over the three corners, at most 0.78 % at each process
+corner at -40, 27 and 100 C, and 0.10 to 0.35 % over 6 mismatch samples
+at slow_cold (bench ``startup``, ``--at temp=-40,27,100`` and
+``--samples 6``). The sequence has no edge in the bias block where the
+settle count ends (equalise is high from the start of the count to the
+sign decision), so the boost ends 200 ns after the count, at the first
+edge it sees.
