@@ -241,11 +241,15 @@ in the README's table unless another run is named.
        ``ready_error_light`` and ``ready_after_light``
    * - R15
      - The DAC boost is a one-shot set by an RC
-     - open: 2.65 % at slow_cold on the extracted core; crossings not run
-     - boost from en to the first equalise, through a latch (failures 19
-       and 23)
-     - row ``dac_line_msb``; the crossings of ``make crossings`` are not
-       run yet (pending ``crossings``)
+     - met on the extracted core: 0.42 % at worst over the three corners,
+       at most 0.78 % at each process corner at -40, 27 and 100 C
+     - a 75-unit boost diode tied to the DAC line by a latch that the
+       sequence sets at en and clears where equalise first falls, at the
+       start of the sign decision, whose code is common mode (failures 19,
+       23 and 28). That edge comes 200 ns after the settle count ends,
+       because equalise is the only sequence signal the bias block sees
+     - row ``dac_line_msb``; bench ``startup`` with ``--at
+       temp=-40,27,100``; ``make crossings`` (doc/crossings.rst)
    * - R16
      - Margins leave nothing for extraction
      - partly met: phase margins met on the extracted core; the Cc0 loop with
