@@ -249,7 +249,7 @@ in the README's table unless another run is named.
        23 and 28). That edge comes 200 ns after the settle count ends,
        because equalise is the only sequence signal the bias block sees
      - row ``dac_line_msb``; bench ``startup`` with ``--at
-       temp=-40,27,100``; ``make crossings`` (doc/crossings.rst)
+       temp=-40,27,100``; ``make crossings`` (rimreg crossing corners, section 9)
    * - R16
      - Margins leave nothing for extraction
      - partly met: phase margins met on the extracted core; the Cc0 loop with
