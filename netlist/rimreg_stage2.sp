@@ -48,7 +48,7 @@ xaz2  n2    gz    vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=8   ad=0.29  a
 xaz3  n2    gz    vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=8   ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * ---- fixed sink bias ----
-xqs   gq    itail vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=2.6  l=2   ad=0.754 as=0.754 pd=5.78  ps=5.78   $ tail unit, 1 uA
+xqs   gq    itail vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=5.2  l=4   ad=1.508 as=1.508 pd=10.98 ps=10.98   $ tail unit, 1 uA
 xqd   gq    gq    vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=8   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ unit diode, so each gq sink unit carries the 1 uA of xqs
 
 * ---- auto-zero ----
@@ -57,24 +57,20 @@ xzd   gz    eqn2_b gz  vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 a
 xcz   gz    vss   sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                                          $ 50 fF: 7 mV of switch charge before the dummy
 
 * ---- n2 damping ----
-* 600 k to a 0.8 pF plate gives n2 a finite resistance above 330 kHz and
+* 300 k to a 0.8 pF plate gives n2 a finite resistance above 660 kHz and
 * none at DC, so the cascode's gain stays while the Cc0 loop keeps its
-* margin at no load. In hold the network is cut off, so that n2
-* integrates the stage-1 signal freely in each decision.
+* margin at no load. With 600 k the wiring of the drawn core, mostly at n2
+* and d1, cost the Cc0 loop 16 degrees with no load at slow_cold. In hold
+* the network is cut off, so that n2 integrates the stage-1 signal freely
+* in each decision.
 xdsn  n2    hold_b nd0  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ NMOS half of the damping switch, off in hold
 xdsp  n2    hold   nd0  vin  sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ n2 reaches 2.4 V at slow_cold
-xrd1  nd0   nd1   vss  sky130_fd_pr__res_high_po w=0.35 l=50                                                   $ 12 x 50 k
+xrd1  nd0   nd1   vss  sky130_fd_pr__res_high_po w=0.35 l=50                                                   $ 6 x 50 k
 xrd2  nd1   nd2   vss  sky130_fd_pr__res_high_po w=0.35 l=50
 xrd3  nd2   nd3   vss  sky130_fd_pr__res_high_po w=0.35 l=50
 xrd4  nd3   nd4   vss  sky130_fd_pr__res_high_po w=0.35 l=50
 xrd5  nd4   nd5   vss  sky130_fd_pr__res_high_po w=0.35 l=50
-xrd6  nd5   nd6   vss  sky130_fd_pr__res_high_po w=0.35 l=50
-xrd7  nd6   nd7   vss  sky130_fd_pr__res_high_po w=0.35 l=50
-xrd8  nd7   nd8   vss  sky130_fd_pr__res_high_po w=0.35 l=50
-xrd9  nd8   nd9   vss  sky130_fd_pr__res_high_po w=0.35 l=50
-xrd10 nd9   nd10  vss  sky130_fd_pr__res_high_po w=0.35 l=50
-xrd11 nd10  nd11  vss  sky130_fd_pr__res_high_po w=0.35 l=50
-xrd12 nd11  ndamp vss  sky130_fd_pr__res_high_po w=0.35 l=50
+xrd6  nd5   ndamp vss  sky130_fd_pr__res_high_po w=0.35 l=50
 xcd   ndamp vss   sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                                          $ 0.8 pF
 
 .ends rimreg_stage2
