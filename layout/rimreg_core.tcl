@@ -9,7 +9,7 @@
 # Total w and l in um as in netlist/rimreg_*.sp, with the instances that
 # use them. A device drawn as several fingers shares its w evenly.
 set size(tg)       {2    0.5}    ;# xfrn xfrp xfdn xfdp xrvn xrvp xrrn xrrp
-set size(tail)     {5.2  4}      ;# xtd xtl1-6
+set size(tail)     {3.25 2.5}    ;# xtd xtl1-6
 set size(pair)     {10   2}      ;# xa1 xa2 xb1 xb2, two fingers each
 set size(load)     {1    8}      ;# xl1a-d xl2a-d
 set size(eq)       {0.84 0.5}    ;# xeq
@@ -21,7 +21,7 @@ set size(casc)     {28   0.5}    ;# xc1 xc2, four fingers each
 set size(mirror)   {14   0.5}    ;# xma1 xma2, four fingers each
 set size(cb)       {2    4}      ;# xcb
 set size(sink)     {1    8}      ;# xsk1-2 xskf1-3 xaz1-3
-set size(qs)       {5.2  4}      ;# xqs
+set size(qs)       {3.25 2.5}    ;# xqs
 set size(qd)       {1    8}      ;# xqd
 set size(zs)       {0.84 0.5}    ;# xzs
 set size(zd)       {0.42 0.5}    ;# xzd
@@ -31,7 +31,7 @@ set size(s0)       {4    0.5}    ;# xs0
 set size(p0)       {1    0.5}    ;# xp0
 set size(s1)       {4    0.5}    ;# xs1
 set size(p1)       {1    0.5}    ;# xp1
-set size(r0s)      {5.2  4}      ;# xr0s1-15
+set size(r0s)      {3.25 2.5}    ;# xr0s1-15
 set size(r0e)      {4    0.5}    ;# xr0e
 set size(replica)  {10   2}      ;# xr01-05, two fingers each
 set size(rp)       {1.75 0.5}    ;# xrp

@@ -27,21 +27,21 @@ xp1   park  hold_b c1t vin  sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 ad=0.29  a
 * 15 uA charges the 8.7 pF plate to that level within the search, even
 * from 0 V after a long power-down. Parking on the tail itself hung the
 * plate on the common source and slowed the pair after each enable.
-xr0s1  psrc  itail vin   vin   sky130_fd_pr__pfet_g5v0d10v5 w=5.2  l=4   ad=1.508 as=1.508 pd=10.98 ps=10.98   $ 15 tail units
-xr0s2  psrc  itail vin   vin   sky130_fd_pr__pfet_g5v0d10v5 w=5.2  l=4   ad=1.508 as=1.508 pd=10.98 ps=10.98
-xr0s3  psrc  itail vin   vin   sky130_fd_pr__pfet_g5v0d10v5 w=5.2  l=4   ad=1.508 as=1.508 pd=10.98 ps=10.98
-xr0s4  psrc  itail vin   vin   sky130_fd_pr__pfet_g5v0d10v5 w=5.2  l=4   ad=1.508 as=1.508 pd=10.98 ps=10.98
-xr0s5  psrc  itail vin   vin   sky130_fd_pr__pfet_g5v0d10v5 w=5.2  l=4   ad=1.508 as=1.508 pd=10.98 ps=10.98
-xr0s6  psrc  itail vin   vin   sky130_fd_pr__pfet_g5v0d10v5 w=5.2  l=4   ad=1.508 as=1.508 pd=10.98 ps=10.98
-xr0s7  psrc  itail vin   vin   sky130_fd_pr__pfet_g5v0d10v5 w=5.2  l=4   ad=1.508 as=1.508 pd=10.98 ps=10.98
-xr0s8  psrc  itail vin   vin   sky130_fd_pr__pfet_g5v0d10v5 w=5.2  l=4   ad=1.508 as=1.508 pd=10.98 ps=10.98
-xr0s9  psrc  itail vin   vin   sky130_fd_pr__pfet_g5v0d10v5 w=5.2  l=4   ad=1.508 as=1.508 pd=10.98 ps=10.98
-xr0s10 psrc  itail vin   vin   sky130_fd_pr__pfet_g5v0d10v5 w=5.2  l=4   ad=1.508 as=1.508 pd=10.98 ps=10.98
-xr0s11 psrc  itail vin   vin   sky130_fd_pr__pfet_g5v0d10v5 w=5.2  l=4   ad=1.508 as=1.508 pd=10.98 ps=10.98
-xr0s12 psrc  itail vin   vin   sky130_fd_pr__pfet_g5v0d10v5 w=5.2  l=4   ad=1.508 as=1.508 pd=10.98 ps=10.98
-xr0s13 psrc  itail vin   vin   sky130_fd_pr__pfet_g5v0d10v5 w=5.2  l=4   ad=1.508 as=1.508 pd=10.98 ps=10.98
-xr0s14 psrc  itail vin   vin   sky130_fd_pr__pfet_g5v0d10v5 w=5.2  l=4   ad=1.508 as=1.508 pd=10.98 ps=10.98
-xr0s15 psrc  itail vin   vin   sky130_fd_pr__pfet_g5v0d10v5 w=5.2  l=4   ad=1.508 as=1.508 pd=10.98 ps=10.98
+xr0s1  psrc  itail vin   vin   sky130_fd_pr__pfet_g5v0d10v5 w=3.25 l=2.5 ad=0.943 as=0.943 pd=7.08  ps=7.08    $ 15 tail units
+xr0s2  psrc  itail vin   vin   sky130_fd_pr__pfet_g5v0d10v5 w=3.25 l=2.5 ad=0.943 as=0.943 pd=7.08  ps=7.08
+xr0s3  psrc  itail vin   vin   sky130_fd_pr__pfet_g5v0d10v5 w=3.25 l=2.5 ad=0.943 as=0.943 pd=7.08  ps=7.08
+xr0s4  psrc  itail vin   vin   sky130_fd_pr__pfet_g5v0d10v5 w=3.25 l=2.5 ad=0.943 as=0.943 pd=7.08  ps=7.08
+xr0s5  psrc  itail vin   vin   sky130_fd_pr__pfet_g5v0d10v5 w=3.25 l=2.5 ad=0.943 as=0.943 pd=7.08  ps=7.08
+xr0s6  psrc  itail vin   vin   sky130_fd_pr__pfet_g5v0d10v5 w=3.25 l=2.5 ad=0.943 as=0.943 pd=7.08  ps=7.08
+xr0s7  psrc  itail vin   vin   sky130_fd_pr__pfet_g5v0d10v5 w=3.25 l=2.5 ad=0.943 as=0.943 pd=7.08  ps=7.08
+xr0s8  psrc  itail vin   vin   sky130_fd_pr__pfet_g5v0d10v5 w=3.25 l=2.5 ad=0.943 as=0.943 pd=7.08  ps=7.08
+xr0s9  psrc  itail vin   vin   sky130_fd_pr__pfet_g5v0d10v5 w=3.25 l=2.5 ad=0.943 as=0.943 pd=7.08  ps=7.08
+xr0s10 psrc  itail vin   vin   sky130_fd_pr__pfet_g5v0d10v5 w=3.25 l=2.5 ad=0.943 as=0.943 pd=7.08  ps=7.08
+xr0s11 psrc  itail vin   vin   sky130_fd_pr__pfet_g5v0d10v5 w=3.25 l=2.5 ad=0.943 as=0.943 pd=7.08  ps=7.08
+xr0s12 psrc  itail vin   vin   sky130_fd_pr__pfet_g5v0d10v5 w=3.25 l=2.5 ad=0.943 as=0.943 pd=7.08  ps=7.08
+xr0s13 psrc  itail vin   vin   sky130_fd_pr__pfet_g5v0d10v5 w=3.25 l=2.5 ad=0.943 as=0.943 pd=7.08  ps=7.08
+xr0s14 psrc  itail vin   vin   sky130_fd_pr__pfet_g5v0d10v5 w=3.25 l=2.5 ad=0.943 as=0.943 pd=7.08  ps=7.08
+xr0s15 psrc  itail vin   vin   sky130_fd_pr__pfet_g5v0d10v5 w=3.25 l=2.5 ad=0.943 as=0.943 pd=7.08  ps=7.08
 xr0e  park0 hold_b psrc vin  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.5 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ drain side, on in hold
 xr01   vss   vref  park0 park0 sky130_fd_pr__pfet_g5v0d10v5 w=10   l=2   ad=2.9   as=2.9   pd=20.6  ps=20.6   $ lower half, well on its source as in the pair
 xr02   vss   vref  park0 park0 sky130_fd_pr__pfet_g5v0d10v5 w=10   l=2   ad=2.9   as=2.9   pd=20.6  ps=20.6

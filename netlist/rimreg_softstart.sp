@@ -12,9 +12,9 @@
 * Three copies of the tail diode, because a single device three units
 * wide fell in another model bin and gave 1.8 uA. A source-side switch
 * degenerated the copies to 2.5 uA, so the switch is on the drain side.
-xt1   tsrc   itail     vin    vin    sky130_fd_pr__pfet_g5v0d10v5 w=5.2  l=4   ad=1.508 as=1.508 pd=10.98 ps=10.98   $ copy of the tail diode, 1 uA
-xt2   tsrc   itail     vin    vin    sky130_fd_pr__pfet_g5v0d10v5 w=5.2  l=4   ad=1.508 as=1.508 pd=10.98 ps=10.98   $ copy of the tail diode, 1 uA
-xt3   tsrc   itail     vin    vin    sky130_fd_pr__pfet_g5v0d10v5 w=5.2  l=4   ad=1.508 as=1.508 pd=10.98 ps=10.98   $ copy of the tail diode, 1 uA
+xt1   tsrc   itail     vin    vin    sky130_fd_pr__pfet_g5v0d10v5 w=3.25 l=2.5 ad=0.943 as=0.943 pd=7.08  ps=7.08    $ copy of the tail diode, 1 uA
+xt2   tsrc   itail     vin    vin    sky130_fd_pr__pfet_g5v0d10v5 w=3.25 l=2.5 ad=0.943 as=0.943 pd=7.08  ps=7.08    $ copy of the tail diode, 1 uA
+xt3   tsrc   itail     vin    vin    sky130_fd_pr__pfet_g5v0d10v5 w=3.25 l=2.5 ad=0.943 as=0.943 pd=7.08  ps=7.08    $ copy of the tail diode, 1 uA
 xst   tail   selramp_b tsrc   vin    sky130_fd_pr__pfet_g5v0d10v5 w=1    l=1   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ L for leakage in hold
 xtr   tail   hold      vss    vss    sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   ad=0.122 as=0.122 pd=1.42  ps=1.42   $ weak to soften the vref kick, short to keep the tail above -0.1 V as hold falls
 

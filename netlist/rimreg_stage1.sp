@@ -12,16 +12,17 @@
 * ---- tail ----
 * Six copies of the reference unit. One 20.8 um device fell in another
 * model bin and gave 5.8 uA where the ratio promised 8 uA. Every unit on
-* itail is 4 um long: at 2 um the copies carried 1.29 uA for the 1 uA of
-* the diode at fast_hot, and the tail current followed vin through that
-* drain conductance, which held psrr_100k to 22.6 dB.
-xtd   itail itail vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=5.2  l=4   ad=1.508 as=1.508 pd=10.98 ps=10.98   $ 1 uA reference unit, L=4 for low drain conductance
-xtl1  tail  itail vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=5.2  l=4   ad=1.508 as=1.508 pd=10.98 ps=10.98   $ 6 units: 6 uA, Vdsat 0.2 V for slow_cold at 3.0 V
-xtl2  tail  itail vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=5.2  l=4   ad=1.508 as=1.508 pd=10.98 ps=10.98
-xtl3  tail  itail vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=5.2  l=4   ad=1.508 as=1.508 pd=10.98 ps=10.98
-xtl4  tail  itail vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=5.2  l=4   ad=1.508 as=1.508 pd=10.98 ps=10.98
-xtl5  tail  itail vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=5.2  l=4   ad=1.508 as=1.508 pd=10.98 ps=10.98
-xtl6  tail  itail vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=5.2  l=4   ad=1.508 as=1.508 pd=10.98 ps=10.98
+* itail is 2.5 um long: at 2 um the copies carried 1.29 uA for the 1 uA
+* of the diode at fast_hot, and the tail current followed vin through that
+* drain conductance, which held psrr_100k to 22.6 dB. Longer units gained
+* no more and slowed the line at enable.
+xtd   itail itail vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=3.25 l=2.5 ad=0.943 as=0.943 pd=7.08  ps=7.08    $ 1 uA reference unit, L=2.5 for low drain conductance
+xtl1  tail  itail vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=3.25 l=2.5 ad=0.943 as=0.943 pd=7.08  ps=7.08    $ 6 units: 6 uA, Vdsat 0.2 V for slow_cold at 3.0 V
+xtl2  tail  itail vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=3.25 l=2.5 ad=0.943 as=0.943 pd=7.08  ps=7.08
+xtl3  tail  itail vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=3.25 l=2.5 ad=0.943 as=0.943 pd=7.08  ps=7.08
+xtl4  tail  itail vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=3.25 l=2.5 ad=0.943 as=0.943 pd=7.08  ps=7.08
+xtl5  tail  itail vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=3.25 l=2.5 ad=0.943 as=0.943 pd=7.08  ps=7.08
+xtl6  tail  itail vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=3.25 l=2.5 ad=0.943 as=0.943 pd=7.08  ps=7.08
 
 * ---- split input pair ----
 xa1   sa    inp   tail tail sky130_fd_pr__pfet_g5v0d10v5 w=10   l=2   ad=2.9   as=2.9   pd=20.6  ps=20.6   $ upper half, fb side

@@ -48,7 +48,7 @@ xaz2  n2    gz    vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=8   ad=0.29  a
 xaz3  n2    gz    vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=8   ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * ---- fixed sink bias ----
-xqs   gq    itail vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=5.2  l=4   ad=1.508 as=1.508 pd=10.98 ps=10.98   $ tail unit, 1 uA
+xqs   gq    itail vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=3.25 l=2.5 ad=0.943 as=0.943 pd=7.08  ps=7.08    $ tail unit, 1 uA
 xqd   gq    gq    vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=8   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ unit diode, so each gq sink unit carries the 1 uA of xqs
 
 * ---- auto-zero ----

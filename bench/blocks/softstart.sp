@@ -13,7 +13,7 @@ vvin   vin    0 {vdd}
 vbias  vbias  0 {vdd}
 vref   vrefs  0 1.2
 rref   vrefs  vref 5k
-xtd    itail  itail  vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=5.2 l=4 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xtd    itail  itail  vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=3.25 l=2.5 ad=0.943 as=0.943 pd=7.08 ps=7.08
 iref   itail  0 1u
 
 * ----------------------------------------------------------------------
