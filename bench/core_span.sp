@@ -22,6 +22,9 @@ iref  bmir  0     1u
 xbm1  bmir  bmir  vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbm2  ibias bmir  vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbias ibias hi hi vin 0 itail idac ipark icas rimreg_bias
+* The boost latches of the bias block hold either state at DC with en and
+* eq both high. They are set as after the first fall of eq, boosts ended.
+.nodeset v(xbias.done)={vdd} v(xbias.done_b)=0 v(xbias.ended)={vdd} v(xbias.ended_b)=0
 
 * ---- control levels: calibration, feedback input on the swept source ----
 vhi   hi    0     {vdd}

@@ -22,6 +22,9 @@ vhf   hf    0     {vdd*span_code_half}
 vhfb  hfb   0     {vdd*(1-span_code_half)}
 
 xbias ibias hi hi vin 0 itail idac ipark icas rimreg_bias
+* The boost latches of the bias block hold either state at DC with en and
+* eq both high. They are set as after the first fall of eq, boosts ended.
+.nodeset v(xbias.done)={vdd} v(xbias.done_b)=0 v(xbias.ended)={vdd} v(xbias.ended_b)=0
 xcore vin 0 vref 0 div 0 0 n2 itail idac ipark icas
 +     hi 0 0 hi 0 hi 0 hi hi 0 hi 0 0 hi
 +     sg sgb mg mgb mg mgb mg mgb mg mgb mg mgb hf hfb rimreg_core
