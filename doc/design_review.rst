@@ -132,7 +132,9 @@ The minor findings are listed below.
      - tail Vdsat 0.2 V, pair in its own n-well tied to the tail
      - every bench at slow_cold
    * - Supply rejection at 100 kHz is the outer loop alone
-     - budgeted
+     - not so: the tail current followed vin through the drain
+       conductance of its L=2 copies, which set the open-loop path at
+       fast_hot; the tail line is at L=2.5 (failure 26)
      - row ``psrr_100k``
    * - Translator draws current in power-down
      - enabled only with en, cal and not half
@@ -252,11 +254,13 @@ in the README's table unless another run is named.
        temp=-40,27,100``; ``make crossings`` (rimreg crossing corners, section 9)
    * - R16
      - Margins leave nothing for extraction
-     - partly met: phase margins met on the extracted core; the Cc0 loop with
-       no load (42.9 degrees at slow_cold) and ``psrr_100k`` (22.6 dB at
-       fast_hot) pending
+     - met on the extracted core: the Cc0 loop keeps 51.7 degrees with no
+       load and ``psrr_100k`` is 30.9 dB at fast_hot; the schematic aim of
+       55 degrees and 60 dB is not reached everywhere (phase margin with no
+       load 54.6 degrees, ``psrr_dc`` 61.6 dB at fast_hot)
      - Cc0 as five 29.5 um MIM units, stage-2 redesign, damping network at
-       n2 cut in hold; the core drawn and every row on it run on its
+       n2 cut in hold and lowered to 300 kOhm (failure 25), the tail line
+       at L=2.5 (failure 26); the core drawn and every row on it run on its
        extraction
      - rows ``phase_margin``, ``phase_margin_noload``,
        ``miller_cc0_margin``, ``miller_cc1_margin``, ``psrr_dc`` and

@@ -284,24 +284,46 @@ sides. n1 - d1 now starts within 0.44 mV and the trimmed offset without
 mismatch is -0.37 mV on the extracted core and -0.38 mV on the schematic
 (both the code below zero with its half unit).
 
-25. The Cc0 loop loses 13 degrees with no load on the extracted core (open)
-===========================================================================
+25. The Cc0 loop lost 13 degrees with no load on the extracted core
+===================================================================
 
-The Cc0 loop with no load had 57 degrees or more on the schematic and has
+The Cc0 loop with no load had 57 degrees or more on the schematic and
 42.9 at slow_cold and 44.3 at typical on the extracted core (bench
-``loop``); from 0.1 mA up it keeps 49.9 degrees or more. The global loop
-and the Cc1 loop keep 53.8 and 64.9 degrees or more. Row
-``miller_cc0_margin`` stays pending.
+``loop``). Removing the extracted wiring capacitors net by net from the
+slow_cold deck with no load (42.3 degrees with all of them) located the
+loss. With every wiring capacitor removed the margin is 58.8 degrees,
+with only those on n2 removed 51.6, with only those on d1 removed 47.3,
+and n1, s2, the tail, idac and the Cc0 plates are each worth less than
+one degree. About 100 fF of wiring at n2 pulls the pole that n2 forms
+with the 600 kOhm damping chain down near the 1.9 MHz crossover. A 400
+kOhm chain gave 47.8 degrees. Fix: a 300 kOhm chain (six units of 50
+kOhm), which gives 51.7 degrees at worst (typical, no load) on the
+extracted core.
 
-26. Supply rejection at 100 kHz fell with the crossover (open)
-==============================================================
+26. Supply rejection at 100 kHz came through the tail, not the loop
+===================================================================
 
-The five Cc0 units that hold the no-load loop bring the crossover down to
-about 0.47 MHz, so only about 13 dB of loop gain is left at 100 kHz, and
-``psrr_100k`` is 22.6 dB at fast_hot and 26.3 dB at typical, on the
-schematic and on the extracted core alike (bench ``psrr``). It stays
-pending until the output stage's own rejection or the crossover is
-raised.
+``psrr_100k`` was 22.6 dB at fast_hot and 26.3 dB at typical on the
+schematic and on the extracted core alike (bench ``psrr``). With only the
+divider tap opened, the path from vin to vout gave -12.4 dB at typical and
+-8.3 dB at fast_hot, and the loop gain at 100 kHz added 13.9 and 15.0 dB,
+so fast_hot was set by that open-loop path and not by the crossover. The
+path is the stage-1 tail: at L of 2 um the tail copies carried 1.29 uA
+for the diode's 1 uA at fast_hot, so the tail current followed vin. Fed
+from a clean supply, the same copies gave 34 dB. Three attempts failed
+first. A longer pass device (L of 1 um, W of 800 um) left the figure at
+23.1 dB, since its drain conductance fell fourfold but the loop's gate
+correction fell with it. The tail and gq copies alone at L of 4 um, with
+the diode kept at 2 um, gave 29.7 dB but carried 0.85 uA at fast_hot and
+0.78 uA at slow_cold for 1 uA. The whole tail line at w=5.2 l=4 gave
+31.1 dB but its fourfold gate capacitance moved ``ramp_end`` to 9.07 mV,
+``function`` at slow_cold from +13.6 to -15.6 mV and ``dac_line_msb`` to
+3.53 %. Fix: every unit on the tail line (the tail, its diode, the gq
+source, the 15 copies of the Cc0 park replica and the soft-start copies)
+at w=3.25 l=2.5, which gives 30.9 dB at worst (fast_hot) on the extracted
+core. ``psrr_dc`` fell from 71.9 to 61.6 dB at fast_hot with it, and the
+tail now carries about 6 uA at fast_hot in place of 7.7 uA, which leaves
+``trim_span`` at 20.19 mV there (bench ``span``).
 
 27. n2 stored far from its regulation level (finite gain, open)
 ===============================================================
