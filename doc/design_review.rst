@@ -255,9 +255,9 @@ in the README's table unless another run is named.
    * - R16
      - Margins leave nothing for extraction
      - met on the extracted core: the Cc0 loop keeps 51.7 degrees with no
-       load and ``psrr_100k`` is 30.9 dB at fast_hot; the schematic aim of
-       55 degrees and 60 dB is not reached everywhere (phase margin with no
-       load 54.6 degrees, ``psrr_dc`` 61.6 dB at fast_hot)
+       load and ``psrr_100k`` is 30.9 dB at fast_hot; ``psrr_dc`` keeps
+       61.6 dB at fast_hot, and the phase margin with no load is 54.6
+       degrees, just under the aim of 55
      - Cc0 as five 29.5 um MIM units, stage-2 redesign, damping network at
        n2 cut in hold and lowered to 300 kOhm (failure 25), the tail line
        at L=2.5 (failure 26); the core drawn and every row on it run on its
