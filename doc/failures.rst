@@ -373,3 +373,21 @@ at slow_cold (bench ``startup``, ``--at temp=-40,27,100`` and
 settle count ends (equalise is high from the start of the count to the
 sign decision), so the boost ends 200 ns after the count, at the first
 edge it sees.
+
+29. Start-up at 5 mA slews at ss, 100 C and 3.0 V (open)
+=========================================================
+
+At the crossing ss_hot_3v0 (ss, 3.0 V, 100 C) start-up at 5 mA settles in
+4.49 us against 4 us, ``ramp_end`` reads 10.2 mV and vout peaks at
+1.840 V (bench ``startup`` through the crossings configuration, extracted
+core, no mismatch, run before the tail line moved to L=2.5). The ramp
+reaches vref 0.4 us after the hand-over, but
+vout follows at about 1 V/us. n2 sits at 2.27 to 2.28 V from 3.6 to 7 us,
+against 2.26 V once settled at 5 mA, so the pass stage has almost no
+current to spare above the load at that corner and the loop slews. The
+compensation winds up meanwhile, and vout passes its final value by 40 mV
+and decays with a time constant near 0.5 us. The three locked corners do
+not show it because slow_cold is cold, where the pass device is stronger.
+The fix needs more pass or driver current at n2's ceiling, or a ramp that
+the output can follow at that corner, and is not made yet. The case stays
+in the pending list.
