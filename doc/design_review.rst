@@ -62,9 +62,11 @@ The table gives the serious findings.
    * - R5
      - The comparator threshold is not the regulator's zero
      - serious
-     - n1 equalised to d1 with a half-size dummy; in each equalise cycle a
-       fifth of the n2 sink is diode-connected to n2 and its gate stored, so
-       n2 starts at its trip point with the stage-2 mismatch cancelled;
+     - n1 equalised to d1 with a half-size dummy on each side; in each
+       equalise cycle three eighths of the n2 sink are diode-connected to n2
+       and their gate stored, with a half-size dummy on each side of that
+       switch too, so n2 starts at its trip point with the stage-2 mismatch
+       cancelled (failure 24);
        translator auto-zeroed; stage-2 input at the load's density; dumped
        DAC current split between both load sources
      - bench ``trim`` (12 samples a corner); row ``offset_trimmed`` is
@@ -72,7 +74,8 @@ The table gives the serious findings.
    * - R6
      - Bias lines start too slowly, MSB decided on an 80 % DAC
      - serious
-     - boost of the DAC line from en to the first equalise (R15), DAC
+     - boost of the DAC line from en to the start of the sign decision
+       (R15), DAC
        units of w=1.25 l=8 at about 80 nA, ibias with real compliance in
        every bench
      - row ``dac_line_msb``
