@@ -135,6 +135,7 @@ make sim         # the whole regulator, calibration included, at typical
 make check       # FSM benches and the Python tests
 make layout      # the core's GDS, build/layout/rimreg_core.gds
 make layout-png  # doc/rimreg_core_layout.png from that GDS
+make crossings   # each block's shortest bench at the crossing corners, outside CI
 ```
 
 `signoff run signoff/rimreg.toml` and `signoff run signoff/rimreg_core.toml`
@@ -150,12 +151,13 @@ The table lists the folders.
 |---|---|
 | netlist/ | one block a file; rimreg_analog and rimreg are the levels above; rimreg_dac.py writes the DAC |
 | layout/ | the core's Magic script and the PNG renderer |
-| tools/ | results_table.py, which writes the table of results from signoff's reports |
+| tools/ | results_table.py and crossings_table.py, which write the tables of results and of the crossing runs |
+| crossings/ | the crossing corners and the configurations that add them to the sign-off's |
 | rtl/, tb/ | calibration FSM, its cosimulation wrapper and its benches |
 | bench/ | ngspice decks of the regulator, block benches, loop-gain tool |
 | signoff/ | configuration, the locked limits, pending items |
 | tests/ | pytest of the measurement code, test cases, planted faults |
-| doc/ | design review, design failures, the core layout PNG |
+| doc/ | design review, design failures, crossing runs, the core layout PNG |
 
 ## 4. CPU time
 
