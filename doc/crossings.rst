@@ -952,9 +952,10 @@ balance moves with temperature and with the skew between NMOS and PMOS,
 which the locked corners never separate, so at the crossings every small
 decision leans to one side by more than the 1 mV of the rows. Its effect
 on the trimmed offset of the regulator was not simulated at these corners.
-For scale, the loop bench of section 10.4 gives 88 dB from the input to n2
-in regulation at ss_hot_3v0. If the comparator of the search has a gain of
-that order, a 20 mV lean at n2 is under 1 uV at the input.
+For scale, one LSB of the trim moves n2 by about 20 to 25 mV in a 100 ns
+decision at fast_hot and by 90 to 190 mV at slow_cold (bench ``trim``,
+decisions of the search), so a lean of 10 to 20 mV can cost up to about
+one LSB at the crossings.
 
 10.3 DAC line at the MSB trial, ss at 3.0 V
 -------------------------------------------
