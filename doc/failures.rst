@@ -391,3 +391,41 @@ not show it because slow_cold is cold, where the pass device is stronger.
 The fix needs more pass or driver current at n2's ceiling, or a ramp that
 the output can follow at that corner, and is not made yet. The case stays
 in the pending list.
+
+30. The translator leans at the crossings (open)
+================================================
+
+``translator_step_up`` and ``translator_step_down`` (at most 1 mV) are
+missed at nine of the twelve crossings, worst 20 mV up at sf_cold_3v3 and
+10 mV down at fs_cold_3v3 (bench ``translator`` through the crossings
+configuration). When the auto-zero switch ``xzero1`` opens, in1 jumps by
+-1.04 mV at sf_cold_3v3 and +0.89 mV at fs_cold_3v3, because the slow
+fall of eq_sw that balances its charge against the dummies was set at the
+three locked corners only, and the split of the channel charge between
+in1 and out1 moves with the NMOS and PMOS skew. A fast eq_sw edge alone
+left 4 mV up at sf_cold_3v3 and 5 mV down at fs_cold_3v3. A
+pseudo-differential translator was then built in block runs: a
+reference copy of stage 1 with its own switch and dummies on the same
+eq_sw and eq_dummy lines, stage 2 comparing the two through an NMOS
+mirror, and an auto-zeroed NMOS stage 3. It met both rows at every
+crossing and at the three locked corners (at most 1 mV, six points at the
+limit) and drew 12 to 48 uA while enabled, twice the present figure.
+Three single-ended stages a half, and a PMOS stage after the mirror,
+failed on common-mode gain and on the mirror's balance level. The
+pseudo-differential design is not in the circuit yet, because the whole
+regulator has not been run with it over the mismatch samples.
+
+31. Shifter leakage is highest at sf, not ff (open)
+===================================================
+
+``shifter_leakage`` is 0.386 nA and ``shifter_leakage_nologic`` 0.328 nA
+at sf_hot_3v3 against 0.3 nA (bench ``shifter`` through the crossings
+configuration). The off current of the 5 V NMOS at 100 C is about twice
+as high at sf as at ff (116 against 59 pA in the latch pull-down
+``xpd1``), and it hardly falls with width (91 pA at w=0.42 against 120 pA
+at w=2, both at L=0.8) but falls with length (22 pA at w=2, L=2). In
+block runs, the off NMOS devices at L of 1 to 2 um with a wider input
+inverter and narrower output PMOS gave at most 0.222 nA at sf_hot_3v3 and
+4.13 ns of delay at ss_hot_3v0 (limit 5 ns). Wider pull-downs at L=1.5
+gave 0.215 nA but 5.12 ns. That change is not in the circuit yet, for the
+reason of item 30.
