@@ -10,19 +10,20 @@ n2 moves by dN, which in its linear range is
     dN = a * code + b * vin + d0
 
 where code is the signed trial code (sign bit set for negative) and vin
-the input difference inp - inm. The bench runs two searches, the second
+the input difference inp - inm. The bench runs two searches, the first
 with a few mV of probe across the feedback-side select gate, so a, b and
 d0 follow from a least-squares fit over the decisions whose n2 step stays
-small. The
-step is taken from the sample before equalise falls to the last sample
-before it rises, so the release kick counts. The threshold is the input difference at which the comparator
-balances with the code of the regulated read, half unit included:
+small. The step is taken from the sample before equalise falls to the
+last sample before it rises, so the release kick counts. The threshold
+is the input difference at which the comparator balances with the code of
+the regulated read after the second search, half unit included:
 
     threshold = -(a * code_final + d0) / b
 
 The regulated offset minus this threshold is the part of the offset that
 the comparator never sees (finite gain and the change from calibration to
-regulation). |a / b| is the LSB in mV.
+regulation). The offset before trim is the threshold at code zero, -d0 / b,
+and |a / b| is the LSB in mV.
 """
 
 import argparse
@@ -116,7 +117,7 @@ def decisions(data):
 
 
 def split_searches(found):
-    """Decisions in runs of consecutive clock cycles: the search, then the probed one."""
+    """Decisions in runs of consecutive clock cycles: the probed search, then the plain one."""
     searches = []
     for decision in found:
         if searches and decision["start"] - searches[-1][-1]["end"] < 0.5e-6:
@@ -137,16 +138,16 @@ def threshold(path, log):
     found, high = decisions(data)
     first, second = split_searches(found)
 
-    read_time = first[-1]["end"] + READ_DELAY
+    read_time = second[-1]["end"] + READ_DELAY
     index = int(np.searchsorted(data["time"], read_time))
-    if index >= len(data["time"]) or data["time"][index] >= second[0]["start"]:
-        raise DataError("no regulated code between the two searches")
+    if index >= len(data["time"]):
+        raise DataError("no regulated code after the second search")
     final_code = signed_code(data, index, high)
 
     points = [d for d in first + second if abs(d["step"]) < LINEAR_STEP]
     if len(points) < MIN_POINTS:
         raise DataError(f"{len(points)} decisions in the linear range, {MIN_POINTS} needed")
-    probe = (np.mean([d["vin"] for d in second]) - np.mean([d["vin"] for d in first]))
+    probe = (np.mean([d["vin"] for d in first]) - np.mean([d["vin"] for d in second]))
     if abs(probe) < MIN_PROBE:
         raise DataError(f"probe of {1e3 * probe:.3f} mV between the searches is too small")
 
@@ -159,6 +160,7 @@ def threshold(path, log):
     threshold_v = -(a * final_code + d0) / b
     offset_mv = read_offset(log)
     return {
+        "offset_before_mv": -1e3 * d0 / b,
         "comparator_threshold_mv": 1e3 * threshold_v,
         "threshold_gap_mv": offset_mv - 1e3 * threshold_v,
         "comparator_lsb_mv": 1e3 * abs(a / b),

@@ -1,17 +1,15 @@
-* trim: input offset before and after the search, the output at 1 mA, the stage-1 balance and the comparator threshold
+* trim: input offset after the search, the output at 1 mA, the stage-1 balance, and through bench/comparator.py the offset before trim and the comparator threshold
 .include ../netlist/rimreg.sp
 .include env.sp
 .include trim_setup.sp
 
 .control
-tran 2n 12u
+tran 2n 8.7u
 let diff = v(xdut.xana.xcore.inp) - v(xdut.xana.xcore.inm)
 let stage1 = v(xdut.xana.xcore.n1) - v(xdut.xana.xcore.d1)
-meas tran offb avg diff from=2.9u to=3.2u
-meas tran offa avg diff from=9.0u to=9.3u
-meas tran n1a  avg stage1 from=9.0u to=9.3u
-meas tran vreg avg v(vout) from=9.0u to=9.3u
-let offset_before_mv = 1000*offb
+meas tran offa avg diff from=8.4u to=8.7u
+meas tran n1a  avg stage1 from=8.4u to=8.7u
+meas tran vreg avg v(vout) from=8.4u to=8.7u
 let offset_after_mv  = 1000*offa
 let vout_error_mv    = 1000*(vreg - 1.8)
 let n1_d1_mv         = 1000*n1a
@@ -20,7 +18,7 @@ let n1_d1_mv         = 1000*n1a
 * the stage-1 gain, which row stage1_gain holds at 80 or more (bench loop),
 * so dividing by 80 bounds it.
 let finite_gain_bound_mv = abs(n1_d1_mv)/80
-print offset_before_mv offset_after_mv vout_error_mv n1_d1_mv finite_gain_bound_mv
+print offset_after_mv vout_error_mv n1_d1_mv finite_gain_bound_mv
 
 * ---- decisions of both searches, for bench/comparator.py ----
 let equalise = v(xdut.eq)

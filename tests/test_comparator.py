@@ -60,9 +60,9 @@ def write_case(folder, model=(0.02, 20.0, 0.005), final=-1, probe=3e-3,
     for k in range(int(round(1e-6 / STEP))):
         rows.append([time, 0, BASE, 0, 0] + [0] * 6)
         time += STEP
-    time = search(rows, time, [0, -16, -8, -4, -2, -1], 0.0, model, final)
     if searches == 2:
-        search(rows, time + 0.3e-6, [0, 16, 8, 4, 6, 5], probe, model, final)
+        time = search(rows, time, [0, 16, 8, 4, 6, 5], probe, model, 3) + 0.1e-6
+    search(rows, time, [0, -16, -8, -4, -2, -1], 0.0, model, final)
     table = folder / "decisions.txt"
     lines = [HEADER] + [" ".join(f"{value:.9g}" for value in row) for row in rows]
     table.write_text("\n".join(lines) + "\n")
@@ -94,6 +94,7 @@ def test_known_threshold(tmp_path):
     assert got["comparator_threshold_mv"] == pytest.approx(1.25, abs=0.01)
     assert got["comparator_lsb_mv"] == pytest.approx(1.0, abs=0.01)
     assert got["threshold_gap_mv"] == pytest.approx(-0.25, abs=0.01)
+    assert got["offset_before_mv"] == pytest.approx(-0.25, abs=0.01)
 
 
 def test_sign_of_offset_term(tmp_path):
