@@ -70,7 +70,8 @@ The table gives the serious findings.
        translator auto-zeroed; stage-2 input at the load's density; dumped
        DAC current split between both load sources
      - bench ``trim`` (12 samples a corner); row ``offset_trimmed`` is
-       still pending, see R11 and R22 in section 4
+       met, rows ``finite_gain`` and ``threshold_gap`` are pending, see R11
+       and R22 in section 4
    * - R6
      - Bias lines start too slowly, MSB decided on an 80 % DAC
      - serious
@@ -214,18 +215,23 @@ in the README's table unless another run is named.
      - The comparator balances stage 1 at n1 = d1 while regulation leaves
        n1 where stage 2 needs it, so the trimmed offset is not the one
        that regulation sees
-     - open: ``offset_trimmed`` pending (-2.29 to -0.11 mV over 36 samples)
+     - partly met: ``offset_trimmed`` met, -0.85 to 0.80 mV over the 36
+       samples on the extracted core; ``finite_gain`` and ``threshold_gap``
+       pending (the part not seen by the comparator reaches -0.20 mV at
+       slow_cold)
      - stage 2 rebuilt as eight input units into a cascoded mirror, with a
        fixed sink and an auto-zeroed sink, so the gain from the input to
        n2 is 80 to 93 dB at 1 mA; the driver degeneration cut to about
        1.2 kOhm so n2 needs less range; each decision has two equalise
-       cycles (failure 21)
+       cycles (failure 21); dummies on both sides of the equalise and
+       auto-zero switches (failure 24)
      - rows ``offset_trimmed``, ``stage1_gain`` and ``finite_gain`` (the
        bound |n1 - d1| / 80 on the difference between the regulated and the
        comparator's offset, each sample); the loop bench prints the DC gain
-       from the input to n1 - d1 and to n2 (``input_to_n2_gain``).
-       The comparator's threshold itself is not simulated sample by sample
-       (pending ``comparator_threshold``)
+       from the input to n1 - d1 and to n2 (``input_to_n2_gain``). The
+       trim bench prints each sample's comparator threshold, its offset
+       before trim and the regulated offset less the threshold, from a
+       probed first search (row ``threshold_gap``)
    * - R12
      - n2 has no headroom at slow_cold and 5 mA
      - met
@@ -300,11 +306,15 @@ in the README's table unless another run is named.
      - rows ``enoff_vout``, ``enoff_supply`` and the logic bench
    * - R22
      - The offset budget once n2 is cascoded
-     - open: the finite-gain bound reaches 0.17 mV at fast_hot, and the noise
-       estimate is 0.73 to 1.03 mV at 3 sigma, which the budget does not hold
+     - open: the finite-gain bound reaches 0.17 mV at fast_hot and the
+       measured gap between the regulated offset and the comparator
+       threshold -0.20 mV at slow_cold, against about 0.1 mV in the budget;
+       the noise estimate is 0.73 to 1.03 mV at 3 sigma, which the budget
+       does not hold
      - the budget is taken from the runs: the finite-gain term is bounded
        per sample, the noise term estimated, the rest is the search
-     - rows ``finite_gain``, ``noise_3sigma`` and ``offset_trimmed``
+     - rows ``finite_gain``, ``threshold_gap``, ``noise_3sigma`` and
+       ``offset_trimmed``
    * - R23
      - No-load stability is set by the output pole gm_pass / C_L, not by
        the pass-gate pole
