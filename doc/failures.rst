@@ -282,7 +282,9 @@ switch left its n2 half in the same way, 8 mV on n2. Fix: a half-size
 dummy on d1 and one on n2, so each switch's charge is taken back on both
 sides. n1 - d1 now starts within 0.44 mV and the trimmed offset without
 mismatch is -0.37 mV on the extracted core and -0.38 mV on the schematic
-(both the code below zero with its half unit).
+(both the code below zero with its half unit). With the later changes of
+items 25, 26 and 28 the 36 samples run from -0.85 to 0.80 mV on the
+extracted core (bench ``trim``, run of the README's table).
 
 25. The Cc0 loop lost 13 degrees with no load on the extracted core
 ===================================================================
