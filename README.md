@@ -40,29 +40,34 @@ only hand-written netlists were simulated, `RTL` for the logic bench and
 `not built` for a row whose bench does not exist yet.
 It was written by `python3 tools/results_table.py
 signoff/rimreg.toml build/signoff/rimreg/report.json signoff/rimreg_core.toml
-build/signoff/rimreg_core/report.json` from the runs `signoff run
-signoff/rimreg.toml` and `signoff run signoff/rimreg_core.toml` that
-`.ci/run` made on a clean clone of commit 41b35ed, which differs from the
-commit carrying this table only in this README and in the wording of the
-pending list, the design review and the design failures. In the
-rimreg run every bench that holds the core simulated its extraction; the
-tool labels those rows `schematic` in its row text, and its notes list the
-blocks that were simulated from SPICE (all but the core). Rows that fail
-are listed in `signoff/pending` with their reasons.
+build/signoff/rimreg_core/report.json`. The rimreg figures come from the
+`signoff run signoff/rimreg.toml` that `.ci/run` made on a clean clone of
+commit b643a91; that run ended SIGNOFF FAIL only because row `threshold_gap`
+was not yet in the pending list and the list still held
+`offset_trimmed`, which is met, and the commit carrying this table
+differs from b643a91 only in this README, the pending list, the design review
+and the design failures. As `.ci/run` stops at the first failed
+configuration, the core row comes from `signoff run
+signoff/rimreg_core.toml` on commit d400c8d, whose core netlists and
+layout script are those of b643a91; it ended SIGNOFF PASS. In the rimreg run
+every bench that holds the core simulated its extraction; the tool labels
+those rows `schematic` in its row text, and its notes list the blocks
+that were simulated from SPICE (all but the core). Rows that fail are
+listed in `signoff/pending` with their reasons.
 
 | Row | Worst figure, where (limit) | Margin | Status | Netlist |
 |---|---|---|---|---|
-| function_typical | 7.509 mV at typical (at least -20, at most 20) | 12.49 mV | pass | extracted core |
-| function | 13.592 mV at slow_cold (at least -20, at most 20) | 6.408 mV | pass | extracted core |
-| offset_trimmed | -2.285426 mV at fast_hot sample 11 (at least -1.2, at most 1.2) | -1.085 mV | fail | extracted core |
-| output_accuracy | -4.409 mV at typical sample 9 (at least -20, at most 20) | 15.59 mV | pass | extracted core |
-| trim_span | 26.257 mV at typical (at least 20) | 6.257 mV | pass | extracted core |
-| phase_margin | 75.5035 deg at fast_hot iload=0.0001 (at least 50) | 25.5 deg | pass | extracted core |
-| undershoot | 66.606 mV at fast_hot (at most 250) | 183.4 mV | pass | extracted core |
-| startup | 3.510095 us at slow_cold (at most 4) | 0.4899 us | pass | extracted core |
-| psrr_dc | 67.26717 dB at typical (at least 55) | 12.27 dB | pass | extracted core |
-| psrr_100k | 22.64225 dB at fast_hot (at least 25) | -2.358 dB | fail | extracted core |
-| quiescent | 77.56587 uA at typical (at most 80) | 2.434 uA | pass | extracted core |
+| function_typical | 10.112 mV at typical (at least -20, at most 20) | 9.888 mV | pass | extracted core |
+| function | 14.969 mV at slow_cold (at least -20, at most 20) | 5.031 mV | pass | extracted core |
+| offset_trimmed | -0.8470465 mV at slow_cold sample 4 (at least -1.2, at most 1.2) | 0.353 mV | pass | extracted core |
+| output_accuracy | -3.504 mV at typical sample 9 (at least -20, at most 20) | 16.5 mV | pass | extracted core |
+| trim_span | 20.186 mV at fast_hot (at least 20) | 0.186 mV | pass | extracted core |
+| phase_margin | 73.3269 deg at fast_hot iload=0.0001 (at least 50) | 23.33 deg | pass | extracted core |
+| undershoot | 69.065 mV at fast_hot (at most 250) | 180.9 mV | pass | extracted core |
+| startup | 3.506095 us at slow_cold (at most 4) | 0.4939 us | pass | extracted core |
+| psrr_dc | 61.61406 dB at fast_hot (at least 55) | 6.614 dB | pass | extracted core |
+| psrr_100k | 30.88828 dB at fast_hot (at least 25) | 5.888 dB | pass | extracted core |
+| quiescent | 77.2115 uA at typical (at most 80) | 2.788 uA | pass | extracted core |
 | model_agreement | there is no [[bench]] named model yet |  | fail | not built |
 | trim_record | there is no [[bench]] named model yet |  | fail | not built |
 | logic_bench | 0 at typical (at most 0) | 0 | pass | RTL |
@@ -70,31 +75,32 @@ are listed in `signoff/pending` with their reasons.
 | flow_violations | there is no [[bench]] named flow yet |  | fail | not built |
 | flow_setup | there is no [[bench]] named flow yet |  | fail | not built |
 | flow_hold | there is no [[bench]] named flow yet |  | fail | not built |
-| release_peak | 1.816474 V at slow_cold (at most 1.85) | 0.03353 V | pass | extracted core |
-| startup_peak | 1.822115 V at fast_hot (at most 1.85) | 0.02789 V | pass | extracted core |
-| release_hot_peak | 1.81947 V at fast_hot iload=0 (at most 1.85) | 0.03053 V | pass | extracted core |
-| release_hot_settled | -1.758 mV at fast_hot iload=0.0001 (at least -20, at most 20) | 18.24 mV | pass | extracted core |
-| enoff_vout | -2.168 mV at fast_hot clock_stops=0 (at most 10) | 12.17 mV | pass | extracted core |
-| enoff_supply | 0.3453134 uA at fast_hot clock_stops=1 (at most 1) | 0.6547 uA | pass | extracted core |
-| gap_peak | 1.811592 V at slow_cold (at most 1.85) | 0.03841 V | pass | extracted core |
-| gap_output | -2.048 mV at fast_hot (at least -20, at most 20) | 17.95 mV | pass | extracted core |
-| phase_margin_noload | 53.8047 deg at fast_hot iload=0 (at least 45) | 8.805 deg | pass | extracted core |
-| miller_cc1_margin | 64.9496 deg at slow_cold iload=0.001 (at least 45) | 19.95 deg | pass | extracted core |
-| miller_cc0_margin | 42.8507 deg at slow_cold iload=0 (at least 45) | -2.149 deg | fail | extracted core |
-| dac_line_msb | 2.654033 % at slow_cold (at most 1) | -1.654 % | fail | extracted core |
-| trim_reltol | 1e-06 mV at typical (at most 0.02) | 0.02 mV | pass | extracted core |
-| n2_headroom | 0.7548162 V at slow_cold (at least 0.5) | 0.2548 V | pass | extracted core |
-| ramp_end | 5.653 mV at slow_cold (at least -10, at most 10) | 4.347 mV | pass | extracted core |
-| ready_error_5ma | 22.308 mV at typical (at least -36, at most 36) | 13.69 mV | pass | extracted core |
-| ready_after_5ma | 22.90098 mV at slow_cold (at most 36) | 13.1 mV | pass | extracted core |
-| ready_error_light | 4.807 mV at typical (at least -36, at most 36) | 31.19 mV | pass | extracted core |
-| ready_after_light | 4.806528 mV at typical (at most 36) | 31.19 mV | pass | extracted core |
-| stage1_gain | 42.05428 dB at slow_cold (at least 38) | 4.054 dB | pass | extracted core |
-| finite_gain | 0.1744932 mV at fast_hot sample 4 (at most 0.1) | -0.07449 mV | fail | extracted core |
-| clockstop_peak | 1.824485 V at fast_hot iload=0.005 (at most 1.85) | 0.02552 V | pass | extracted core |
+| release_peak | 1.818501 V at slow_cold (at most 1.85) | 0.0315 V | pass | extracted core |
+| startup_peak | 1.829127 V at slow_cold (at most 1.85) | 0.02087 V | pass | extracted core |
+| release_hot_peak | 1.818762 V at fast_hot iload=0 (at most 1.85) | 0.03124 V | pass | extracted core |
+| release_hot_settled | 0.839 mV at fast_hot iload=0 (at least -20, at most 20) | 19.16 mV | pass | extracted core |
+| enoff_vout | -2.652 mV at fast_hot clock_stops=1 (at most 10) | 12.65 mV | pass | extracted core |
+| enoff_supply | 0.3450171 uA at fast_hot clock_stops=1 (at most 1) | 0.655 uA | pass | extracted core |
+| gap_peak | 1.814986 V at slow_cold (at most 1.85) | 0.03501 V | pass | extracted core |
+| gap_output | 0.869 mV at typical (at least -20, at most 20) | 19.13 mV | pass | extracted core |
+| phase_margin_noload | 54.5201 deg at fast_hot iload=0 (at least 45) | 9.52 deg | pass | extracted core |
+| miller_cc1_margin | 71.568 deg at fast_hot iload=0.005 (at least 45) | 26.57 deg | pass | extracted core |
+| miller_cc0_margin | 51.3292 deg at typical iload=0 (at least 45) | 6.329 deg | pass | extracted core |
+| dac_line_msb | 0.4913764 % at slow_cold (at most 1) | 0.5086 % | pass | extracted core |
+| trim_reltol | 9.1e-06 mV at typical (at most 0.02) | 0.01999 mV | pass | extracted core |
+| n2_headroom | 0.7544866 V at slow_cold (at least 0.5) | 0.2545 V | pass | extracted core |
+| ramp_end | 6.624 mV at slow_cold (at least -10, at most 10) | 3.376 mV | pass | extracted core |
+| ready_error_5ma | 28.198 mV at typical (at least -36, at most 36) | 7.802 mV | pass | extracted core |
+| ready_after_5ma | 29.99343 mV at slow_cold (at most 36) | 6.007 mV | pass | extracted core |
+| ready_error_light | 5.636 mV at typical (at least -36, at most 36) | 30.36 mV | pass | extracted core |
+| ready_after_light | 5.635218 mV at typical (at most 36) | 30.36 mV | pass | extracted core |
+| stage1_gain | 41.89514 dB at slow_cold (at least 38) | 3.895 dB | pass | extracted core |
+| finite_gain | 0.168995 mV at fast_hot sample 4 (at most 0.1) | -0.069 mV | fail | extracted core |
+| threshold_gap | -0.20023 mV at slow_cold sample 7 (at least -0.1, at most 0.1) | -0.1002 mV | fail | extracted core |
+| clockstop_peak | 1.831407 V at fast_hot iload=0.005 (at most 1.85) | 0.01859 V | pass | extracted core |
 | clockstop_ready | 0 at typical iload=0.0001 (at most 0) | 0 | pass | extracted core |
 | clockstop_soft | 0 at typical iload=0.0001 (at most 0) | 0 | pass | extracted core |
-| clockstop_output | -1.146 mV at slow_cold iload=0.0001 (at least -20, at most 20) | 18.85 mV | pass | extracted core |
+| clockstop_output | 2.532 mV at fast_hot iload=0.0001 (at least -20, at most 20) | 17.47 mV | pass | extracted core |
 | shifter_delay | 3.284266 ns at slow_cold (at most 5) | 1.716 ns | pass | schematic |
 | shifter_leakage | 0.2473476 nA at fast_hot (at most 0.3) | 0.05265 nA | pass | schematic |
 | shifter_leakage_nologic | 0.1947716 nA at fast_hot (at most 0.3) | 0.1052 nA | pass | schematic |
@@ -111,17 +117,17 @@ are listed in `signoff/pending` with their reasons.
 | control_leakage | 0.716595 nA at fast_hot (at most 3) | 2.283 nA | pass | schematic |
 | nologic_vout | 0.03104841 mV at fast_hot (at most 50) | 49.97 mV | pass | extracted core |
 | nologic_controls | 0 at typical (at most 0) | 0 | pass | extracted core |
-| nologic_supply | 5.668937 nA at fast_hot (at most 1000) | 994.3 nA | pass | extracted core |
-| softstart_error | 0.78 mV at fast_hot (at least -10, at most 10) | 9.22 mV | pass | schematic |
-| softstart_error_temp | 1.778 mV at slow_cold temp=100 (at least -10, at most 10) | 8.222 mV | pass | schematic |
-| softstart_mismatch | 5.242 mV at typical sample 7 (at least -10, at most 10) | 4.758 mV | pass | schematic |
-| softstart_settle | 373.2264 ns at slow_cold temp=100 (at most 450) | 76.77 ns | pass | schematic |
-| softstart_overshoot | 2.901288 mV at fast_hot temp=100 (at most 5) | 2.099 mV | pass | schematic |
-| softstart_drift | 0.179 mV at slow_cold (at least -2, at most 2) | 1.821 mV | pass | schematic |
-| softstart_on | 2.818783 uA at slow_cold (at least 2, at most 4) | 0.8188 uA | pass | schematic |
-| softstart_off | 1.695587 nA at slow_cold temp=100 (at most 3) | 1.304 nA | pass | schematic |
+| nologic_supply | 6.134002 nA at fast_hot (at most 1000) | 993.9 nA | pass | extracted core |
+| softstart_error | 0.756 mV at fast_hot (at least -10, at most 10) | 9.244 mV | pass | schematic |
+| softstart_error_temp | 1.668 mV at slow_cold temp=100 (at least -10, at most 10) | 8.332 mV | pass | schematic |
+| softstart_mismatch | 5.382 mV at fast_hot sample 7 (at least -10, at most 10) | 4.618 mV | pass | schematic |
+| softstart_settle | 371.2299 ns at slow_cold temp=100 (at most 450) | 78.77 ns | pass | schematic |
+| softstart_overshoot | 2.506812 mV at fast_hot temp=100 (at most 5) | 2.493 mV | pass | schematic |
+| softstart_drift | 0.094 mV at slow_cold (at least -2, at most 2) | 1.906 mV | pass | schematic |
+| softstart_on | 2.922486 uA at slow_cold (at least 2, at most 4) | 0.9225 uA | pass | schematic |
+| softstart_off | 1.692238 nA at slow_cold temp=100 (at most 3) | 1.308 nA | pass | schematic |
 | softstart_hold | 0.02195306 mV at typical (at most 3) | 2.978 mV | pass | schematic |
-| core_span | 26.257 mV at typical (at least 20) | 6.257 mV | pass | extracted core |
+| core_span | 20.186 mV at fast_hot (at least 20) | 0.186 mV | pass | extracted core |
 
 ## 2. Set-up
 
@@ -161,10 +167,11 @@ The table lists the folders.
 
 ## 4. CPU time
 
-Every ngspice run uses one thread. That `.ci/run` on a clean clone of
-commit 41b35ed took 29.0 min of wall time and 205 min of CPU on 8 cores, and ended
-SIGNOFF OPEN for rimreg (every failing row pending) and SIGNOFF PASS for
-rimreg_core, with the three planted faults caught. On 2 cores the same CPU
-time comes to about 105 min. The trim bench, 36 runs of 9.3 us of the
-whole regulator on the extracted core at reltol 1e-4, takes most of it;
-its time per run was not measured apart in that run.
+Every ngspice run uses one thread. The `.ci/run` on a clean clone of
+commit b643a91 took 63.1 min of wall time and 468 min of CPU on 8 cores, and
+ended SIGNOFF FAIL for rimreg for the two pending-list entries named in section 1, with the two planted faults of that configuration caught; it did not reach the rimreg_core configuration. Each trim run of the extracted regulator (8.7 us at reltol
+1e-4, two searches) took about 7.5 min with eight in parallel, so the 36
+of them take about 34 min of the wall time, and the reltol check's run at
+1e-5 ran alone for more than 20 min near the end. This is over the aim of
+about 30 min on 8 cores, and on 2 cores the CPU time above comes to well
+over 120 min; shortening the trim runs is open.
