@@ -168,10 +168,13 @@ The table lists the folders.
 ## 4. CPU time
 
 Every ngspice run uses one thread. The `.ci/run` on a clean clone of
-commit b643a91 took 63.1 min of wall time and 468 min of CPU on 8 cores, and
-ended SIGNOFF FAIL for rimreg for the two pending-list entries named in section 1, with the two planted faults of that configuration caught; it did not reach the rimreg_core configuration. Each trim run of the extracted regulator (8.7 us at reltol
-1e-4, two searches) took about 7.5 min with eight in parallel, so the 36
-of them take about 34 min of the wall time, and the reltol check's run at
-1e-5 ran alone for more than 20 min near the end. This is over the aim of
-about 30 min on 8 cores, and on 2 cores the CPU time above comes to well
-over 120 min; shortening the trim runs is open.
+commit b643a91 took 63.1 min of wall time and 468 min of CPU on 8 cores.
+It ended SIGNOFF FAIL for rimreg on the two pending-list entries named in
+section 1, with the two planted faults of that configuration caught, and
+did not reach the rimreg_core configuration. Each trim run of the
+extracted regulator (8.7 us at reltol 1e-4, two searches) took about
+7.5 min with eight in parallel, so the 36 of them take about 34 min of
+the wall time, and the reltol check's run at 1e-5 was still running alone
+13 min after the other benches had ended. This is twice the aim of about
+30 min on 8 cores, and on 2 cores the CPU time above comes to well over
+120 min. Shortening the trim runs is open.
