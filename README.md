@@ -174,7 +174,7 @@ section 1, with the two planted faults of that configuration caught, and
 did not reach the rimreg_core configuration. Each trim run of the
 extracted regulator (8.7 us at reltol 1e-4, two searches) took about
 7.5 min with eight in parallel, so the 36 of them take about 34 min of
-the wall time, and the reltol check's run at 1e-5 was still running alone
-13 min after the other benches had ended. This is twice the aim of about
+the wall time, and the reltol check's run at 1e-5 ran for more than
+13 min, the last ngspice run left. This is twice the aim of about
 30 min on 8 cores, and on 2 cores the CPU time above comes to well over
 120 min. Shortening the trim runs is open.
