@@ -43,6 +43,8 @@ xuc   icas  on    vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 a
 * is common mode. With rst_n held low the FSM gives no eq and both boosts
 * stay on.
 
+* The gates below are minimum drive (PMOS 0.84/0.5, NMOS 0.42/1), as each
+* switches once an enable and loads only its neighbour and a switch gate.
 * done = NOR(e1, done_b), set by the first eq
 xl1p1 l1m   e1    vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xl1p2 done  done_b l1m vin  sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
