@@ -27,8 +27,14 @@ xbm1  bmir  bmir  vbus vbus sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58
 xbm2  bout  bmir  vbus vbus sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vbam  bout  ibias 0
 
-* ---- logic inputs through kit cells ----
-xdclk sclk  0 0 vlogic vlogic clk      sky130_fd_sc_hd__buf_2
+* ---- logic inputs: clock through its source resistance, the rest through kit cells ----
+* The clock pin drives only the FSM's input bridge, so its source is the
+* 1 ns-edge pulse through 500 Ohm, about a kit buf_2's output resistance
+* at 1.8 V. A buf_2 here switched its own inner nodes at every edge for
+* nothing that the regulator sees, and cost 40 % of the time points of the
+* trim bench (first 3 us of trim at typical: 7245 points, 157 s, against
+* 5330 points, 93 s, through the resistor).
+rdclk sclk  clk   500
 xden  sen   0 0 vlogic vlogic en       sky130_fd_sc_hd__buf_2
 xdrst srst  0 0 vlogic vlogic rst_n    sky130_fd_sc_hd__buf_2
 xdsk  sskip 0 0 vlogic vlogic cal_skip sky130_fd_sc_hd__buf_2
