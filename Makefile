@@ -75,6 +75,7 @@ crossings: crossings-blocks crossings-startup
 crossings-blocks: rtl layout
 	mkdir -p $(CROSSINGS_OUT)
 	$(call CROSSING_SIM,$(CROSSING_CONFIG),shifter,$(CROSSING_CORNERS))
+	$(call CROSSING_SIM,$(CROSSING_CONFIG),shifter_off,$(CROSSING_CORNERS))
 	$(call CROSSING_SIM,$(CROSSING_CONFIG),translator,$(CROSSING_CORNERS))
 	$(call CROSSING_SIM,$(CROSSING_CONFIG),control,$(CROSSING_CORNERS))
 	$(call CROSSING_SIM,$(CROSSING_CONFIG),softstart,$(CROSSING_CORNERS))

@@ -20,7 +20,7 @@ import textwrap
 import tomllib
 from pathlib import Path
 
-BENCHES = ["shifter", "translator", "control", "softstart", "core_span", "startup"]
+BENCHES = ["shifter", "shifter_off", "translator", "control", "softstart", "core_span", "startup"]
 CONFIGS = ["signoff/rimreg.limits.toml", "signoff/rimreg.toml", "signoff/rimreg_core.toml"]
 CORNERS = "crossings/corners.toml"
 
