@@ -496,6 +496,12 @@ proc wired {net} {
     expr {[dict get $pin_count $net] > 1 || $net in $ports || $net in $cap_nets || $net in $probes}
 }
 
+# gz holds the auto-zeroed sink gate through regulation, while n2 moves
+# by up to 0.4 V from its stored level. Adjacent tracks gave 5.8 fF from
+# n2 to gz, so a vss track runs between them wherever they meet.
+set shielded_pairs [list [lsort {n2 gz}]]
+set shields {}
+
 # A channel holds, from the bottom: tracks for the gates of the row
 # below, the ring band where the group changes, tracks for nets on both
 # sides, and tracks for the strips of the row above.
@@ -534,8 +540,16 @@ for {set row 0} {$row <= $count} {incr row} {
         set previous_group $group
     }
     foreach net $shared { set track($row,$net) $y; set y [expr {$y + $track_pitch}] }
+    set previous_net ""
     foreach net $above {
-        if {$net ni $shared} { set track($row,$net) $y; set y [expr {$y + $track_pitch}] }
+        if {$net in $shared} continue
+        if {[lsort [list $previous_net $net]] in $shielded_pairs} {
+            lappend shields [list $row $y $previous_net $net]
+            set y [expr {$y + $track_pitch}]
+        }
+        set track($row,$net) $y
+        set y [expr {$y + $track_pitch}]
+        set previous_net $net
     }
     set channel_nets($row) [unique [concat $below $above]]
     if {$row == $count} break
@@ -758,6 +772,17 @@ dict for {net list} $net_pins {
                     [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + $half}]
         set reach($channel,$net) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
     }
+}
+
+# Shield tracks, from the vss spine to the end of the shorter track
+foreach shield $shields {
+    lassign $shield channel y first second
+    set x0 $spine_x(left,vss)
+    set x1 [expr {min([lindex $reach($channel,$first) 1], [lindex $reach($channel,$second) 1]) + 0.2}]
+    set half [expr {$track_width / 2.0}]
+    rect metal2 [expr {$x0 - 0.2}] [expr {$y - $half}] $x1 [expr {$y + $half}]
+    via2_at $x0 $y
+    if {$y < [lindex $span(vss) 0] || $y > [lindex $span(vss) 1]} { puts "SHIELD OFF SPINE: channel $channel" }
 }
 
 # Two stubs of nets that share a channel may cross: report any that do.
