@@ -327,8 +327,8 @@ core. ``psrr_dc`` fell from 71.9 to 61.6 dB at fast_hot with it, and the
 tail now carries about 6 uA at fast_hot in place of 7.7 uA, which leaves
 ``trim_span`` at 20.19 mV there (bench ``span``).
 
-27. n2 stored far from its regulation level (finite gain, open)
-===============================================================
+27. n2 stored far from its regulation level (finite gain)
+=========================================================
 
 The row ``finite_gain`` bounds the difference between the regulated and
 the comparator's offset by abs(n1 - d1) / 80. At fast_hot one sample of
@@ -348,10 +348,45 @@ the two equalise cycles, n1 came out 42 mV from d1, and after the MSB
 trial the next decision at fast_hot and slow_cold read the wrong side by
 about one LSB (the comparator threshold of those samples was -0.97 and
 -0.96 mV, bench ``trim``, 3 samples a corner). The plate went back to
-50 fF. Row ``finite_gain`` stays pending. The fix in view is a stage-2
-sink whose fixed part carries less than its share, so that the auto-zeroed
-units never run near cut-off and the fixed units stay saturated over the
-n2 range of regulation.
+50 fF.
+
+The second attempt shielded gz from n2 in the layout. The m2 tracks of n2
+and gz ran side by side under the switch row, with 5.84 fF between them.
+A vss track now runs between them wherever they would be adjacent, which
+cuts the coupling to 1.44 fF with no change to the netlist. At fast_hot
+``finite_gain`` fell to 0.072 mV at worst over 12 samples, from 0.169 mV
+with 8 samples over 0.1 mV (bench ``trim``, extracted core, commit
+1c22f40 of a working clone, fast_hot only), and at slow_cold it stayed
+under 0.008 mV in 4 samples. ``threshold_gap`` was still 0.1025 mV at
+fast_hot (sample 12) and -0.115 mV at slow_cold (sample 3 of 4).
+
+The third attempt, on top of the shield, put the fixed sink units at half
+density and widened the auto-zeroed units to w=4 l=8, so that n2 would be
+stored nearer its regulation level. At fast_hot ``finite_gain`` was 0.043
+to 0.051 mV and ``threshold_gap`` 0.029 to 0.080 mV (4 samples), no better
+than the shield alone, and at slow_cold n1 - d1 rose to +3.2 mV in both
+samples run, against under +0.6 mV with the shield alone. A probe of
+fast_hot sample 1 stored n2 at 1.024 V against 0.844 V in regulation, with
+gz still following by -2.9 mV. The wider units carry about twice the
+current at a higher gain, so a smaller move of gz costs as much current as
+before. It was reverted. A DC model of stage 2 (a scratch deck, not kept)
+stores n2 at 1.08 V, 1.16 V and 1.22 V at fast_hot, typical and slow_cold,
+against 0.86 V, 1.03 V and 1.19 V in a DC operating point of the regulator
+at 1 mA, so the stored level is far from the regulation level only at
+fast_hot. A cascode on the sink cut the remaining slope of the sink
+current with n2 only from 7 to 4.4 mV/V in that model, because the
+cascoded PMOS mirror at L=0.5 gives much of what is left.
+
+What remains of ``threshold_gap`` is not the finite-gain term alone. Its
+straight-line fit over the decisions (``bench/comparator.py``) leaves 1.8
+to 6 mV of n2 step unexplained, 0.04 to 0.12 mV at the input, and a fit
+over fewer, smaller steps scatters more rather than less. At slow_cold
+about -0.07 mV stays when the threshold is read from the two decisions
+around the final code (a scratch reading of the same runs), which points
+at a comparator-only term such as the release of the equalise or n2
+auto-zero switches; it has not been traced. The shield is kept,
+``finite_gain`` is met, and ``threshold_gap`` stays pending, with the
+three attempts recorded in its row.
 
 28. A drain-switched boost sink stepped the DAC line as it let go
 =================================================================
