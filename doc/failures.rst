@@ -414,20 +414,55 @@ edge it sees.
 29. Start-up at 5 mA slews at ss, 100 C and 3.0 V (open)
 =========================================================
 
-At the crossing ss_hot_3v0 (ss, 3.0 V, 100 C) start-up at 5 mA settles in
-4.49 us against 4 us, ``ramp_end`` reads 10.2 mV and vout peaks at
-1.840 V (bench ``startup`` through the crossings configuration, extracted
-core, no mismatch, run before the tail line moved to L=2.5). The ramp
-reaches vref 0.4 us after the hand-over, but
-vout follows at about 1 V/us. n2 sits at 2.27 to 2.28 V from 3.6 to 7 us,
-against 2.26 V once settled at 5 mA, so the pass stage has almost no
-current to spare above the load at that corner and the loop slews. The
-compensation winds up meanwhile, and vout passes its final value by 40 mV
-and decays with a time constant near 0.5 us. The three locked corners do
-not show it because slow_cold is cold, where the pass device is stronger.
-The fix needs more pass or driver current at n2's ceiling, or a ramp that
-the output can follow at that corner, and is not made yet. The case stays
-in the pending list.
+At the crossing ss_hot_3v0 (ss, 3.0 V, 100 C) start-up at 5 mA settled in
+4.56 us against 4 us, with ``ramp_end`` at 16.0 mV, ``ready_after_5ma`` at
+49.0 mV and a peak of 1.848 V (bench ``startup`` through the crossings
+configuration, extracted core, no mismatch, commit b45a9d4). The ramp
+reaches vref 0.4 us after the hand-over, but vout followed at about 1
+V/us, n2 sat at its ceiling near 2.28 V, and the compensation wound up, so
+vout passed its final value and decayed with a time constant near 0.5 us.
+The three locked corners do not show it because slow_cold is cold, where
+the pass device is stronger.
+
+More pass current alone did not close it. With the degeneration at l=3.5
+(1.08 kOhm at typical) n2 regulated 0.28 V lower and stayed 0.3 V under
+its ceiling, yet the case moved only to 4.49 us, 13.1 mV and 45.4 mV, and
+a driver of twice the width with the degeneration at l=2 gave 4.38 us,
+10.9 mV and 40.7 mV. The waveforms showed the cause. The plate of the n2
+damping network (item 25) is cut off in hold and sat near 0 V when hold
+fell, so after release it charged toward n2's 5 mA level of 2.26 V through
+300 kOhm and took up to 4 uA of the 6 uA of stage 2 while vout caught up.
+With the plate held at 2.2 V in a copied deck the case gave 3.70 us, 8.8
+mV and 32.3 mV, but a fixed level is right at one load only, and parked on
+vref it gave 4.40 us.
+
+A plate buffer was then tried in stage 2: a unity follower of n2, biased
+from the tail line only while the ramp is selected, drives the plate, and
+the damping network stays open until the hand-over, so the plate starts
+from n2's own level. With the buffer alone the case gave 3.76 us,
+``ramp_end`` 8.7 mV and a peak of 1.817 V, but vout then approached at 0.7
+to 1.2 V/us and was 38 mV short at ready, because the wind-up that had
+lifted it early was gone. With the degeneration also at l=3.5 the case was
+met with thin margins: 3.74 us, ``ramp_end`` 8.5 mV, ``ready_error_5ma``
+-33.2 mV, ``ready_after_5ma`` 33.2 mV and a peak of 1.817 V (working
+clone, same command), and the locked corners held their start-up and loop
+rows (``miller_cc1_margin`` 66.2 degrees at fast_hot and 5 mA, from 74).
+
+In the CI rehearsal of that change on a clean clone (commit be59b65),
+``trim_span`` read 14.7 mV at slow_cold against 20 mV, because the span
+bench found its balance with the negative code at vdiv of 1.2134 V. That
+bench sweeps vdiv in DC. A rerun of the same deck from 1.19 to 1.24 V
+balanced at 1.225 V, but where the comparator flips, the bias block's
+boost latch (``ended``, bistable at DC with en and eq high) sat at its
+metastable point near 1.45 V for four points, which moved the DAC line. So
+the figure depends on the solver's path, which the buffer's added nodes
+changed; the cause of the early crossing itself was not traced further.
+The same bench gives 24.4 mV at slow_cold without the buffer (commit
+3068a76). The buffer and the degeneration change were reverted, so the
+case stays in the pending list, with three attempts recorded here: more
+driver current, a larger driver, and the plate buffer. Closing it needs a
+span bench whose latch state cannot move in the sweep, and then the buffer
+again.
 
 30. The translator leans at the crossings
 =========================================
