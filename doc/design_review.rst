@@ -215,10 +215,11 @@ in the README's table unless another run is named.
      - The comparator balances stage 1 at n1 = d1 while regulation leaves
        n1 where stage 2 needs it, so the trimmed offset is not the one
        that regulation sees
-     - partly met: ``offset_trimmed`` met, -0.85 to 0.80 mV over the 36
-       samples on the extracted core; ``finite_gain`` and ``threshold_gap``
-       pending (the part not seen by the comparator reaches -0.20 mV at
-       slow_cold)
+     - partly met: ``offset_trimmed`` met, -0.52 to 0.41 mV over the 36
+       samples on the extracted core, and ``finite_gain`` met (0.072 mV
+       at most) since gz is shielded from n2 in the layout (failure 27);
+       ``threshold_gap`` out of reach after three recorded attempts (the
+       part not seen by the comparator reaches -0.22 mV at slow_cold)
      - stage 2 rebuilt as eight input units into a cascoded mirror, with a
        fixed sink and an auto-zeroed sink, so the gain from the input to
        n2 is 80 to 93 dB at 1 mA; the driver degeneration cut to about
@@ -306,9 +307,10 @@ in the README's table unless another run is named.
      - rows ``enoff_vout``, ``enoff_supply`` and the logic bench
    * - R22
      - The offset budget once n2 is cascoded
-     - open: the finite-gain bound reaches 0.17 mV at fast_hot and the
+     - partly met: the finite-gain bound is 0.072 mV at most, but the
        measured gap between the regulated offset and the comparator
-       threshold -0.20 mV at slow_cold, against about 0.1 mV in the budget;
+       threshold reaches -0.22 mV at slow_cold, against about 0.1 mV in the
+       budget, and is out of reach after three attempts;
        the noise estimate is 0.73 to 1.03 mV at 3 sigma, which the budget
        does not hold
      - the budget is taken from the runs: the finite-gain term is bounded

@@ -40,34 +40,31 @@ only hand-written netlists were simulated, `RTL` for the logic bench and
 `not built` for a row whose bench does not exist yet.
 It was written by `python3 tools/results_table.py
 signoff/rimreg.toml build/signoff/rimreg/report.json signoff/rimreg_core.toml
-build/signoff/rimreg_core/report.json`. The rimreg figures come from the
-`signoff run signoff/rimreg.toml` that `.ci/run` made on a clean clone of
-commit b643a91; that run ended SIGNOFF FAIL only because row `threshold_gap`
-was not yet in the pending list and the list still held
-`offset_trimmed`, which is met, and the commit carrying this table
-differs from b643a91 only in this README, the pending list, the design review
-and the design failures. As `.ci/run` stops at the first failed
-configuration, the core row comes from `signoff run
-signoff/rimreg_core.toml` on commit d400c8d, whose core netlists and
-layout script are those of b643a91; it ended SIGNOFF PASS. In the rimreg run
-every bench that holds the core simulated its extraction; the tool labels
-those rows `schematic` in its row text, and its notes list the blocks
-that were simulated from SPICE (all but the core). Rows that fail are
-listed in `signoff/pending` with their reasons.
+build/signoff/rimreg_core/report.json`. The figures come from the
+`.ci/run` made on a clean clone of commit d0ace3e, whose two sign-off runs ended SIGNOFF OPEN for rimreg (every
+failed item on the pending list, both planted faults caught) and SIGNOFF
+PASS for rimreg_core. The commit carrying this table differs from d0ace3e
+only in this README, the pending list's wording, the design review, the
+design failures and an attempt record. In the rimreg run every bench that holds the core
+simulated its extraction; the tool labels those rows `schematic` in its row
+text, and its notes list the blocks that were simulated from SPICE (all but
+the core). Rows that fail are listed in `signoff/pending` with their
+reasons; `threshold_gap` is out of reach after the three attempts that its
+row names in doc/attempts/.
 
 | Row | Worst figure, where (limit) | Margin | Status | Netlist |
 |---|---|---|---|---|
-| function_typical | 10.112 mV at typical (at least -20, at most 20) | 9.888 mV | pass | extracted core |
-| function | 14.969 mV at slow_cold (at least -20, at most 20) | 5.031 mV | pass | extracted core |
-| offset_trimmed | -0.8470465 mV at slow_cold sample 4 (at least -1.2, at most 1.2) | 0.353 mV | pass | extracted core |
-| output_accuracy | -3.504 mV at typical sample 9 (at least -20, at most 20) | 16.5 mV | pass | extracted core |
+| function_typical | 10.473 mV at typical (at least -20, at most 20) | 9.527 mV | pass | extracted core |
+| function | 14.003 mV at slow_cold (at least -20, at most 20) | 5.997 mV | pass | extracted core |
+| offset_trimmed | -0.5158586 mV at typical sample 10 (at least -1.2, at most 1.2) | 0.6841 mV | pass | extracted core |
+| output_accuracy | 3.884 mV at fast_hot sample 8 (at least -20, at most 20) | 16.12 mV | pass | extracted core |
 | trim_span | 20.186 mV at fast_hot (at least 20) | 0.186 mV | pass | extracted core |
-| phase_margin | 73.3269 deg at fast_hot iload=0.0001 (at least 50) | 23.33 deg | pass | extracted core |
-| undershoot | 69.065 mV at fast_hot (at most 250) | 180.9 mV | pass | extracted core |
-| startup | 3.506095 us at slow_cold (at most 4) | 0.4939 us | pass | extracted core |
+| phase_margin | 73.3252 deg at fast_hot iload=0.0001 (at least 50) | 23.33 deg | pass | extracted core |
+| undershoot | 69.074 mV at fast_hot (at most 250) | 180.9 mV | pass | extracted core |
+| startup | 3.49548 us at slow_cold (at most 4) | 0.5045 us | pass | extracted core |
 | psrr_dc | 61.61406 dB at fast_hot (at least 55) | 6.614 dB | pass | extracted core |
-| psrr_100k | 30.88828 dB at fast_hot (at least 25) | 5.888 dB | pass | extracted core |
-| quiescent | 77.2115 uA at typical (at most 80) | 2.788 uA | pass | extracted core |
+| psrr_100k | 30.88974 dB at fast_hot (at least 25) | 5.89 dB | pass | extracted core |
+| quiescent | 77.56152 uA at typical (at most 80) | 2.438 uA | pass | extracted core |
 | model_agreement | there is no [[bench]] named model yet |  | fail | not built |
 | trim_record | there is no [[bench]] named model yet |  | fail | not built |
 | logic_bench | 0 at typical (at most 0) | 0 | pass | RTL |
@@ -75,49 +72,49 @@ listed in `signoff/pending` with their reasons.
 | flow_violations | there is no [[bench]] named flow yet |  | fail | not built |
 | flow_setup | there is no [[bench]] named flow yet |  | fail | not built |
 | flow_hold | there is no [[bench]] named flow yet |  | fail | not built |
-| release_peak | 1.818501 V at slow_cold (at most 1.85) | 0.0315 V | pass | extracted core |
-| startup_peak | 1.829127 V at slow_cold (at most 1.85) | 0.02087 V | pass | extracted core |
-| release_hot_peak | 1.818762 V at fast_hot iload=0 (at most 1.85) | 0.03124 V | pass | extracted core |
-| release_hot_settled | 0.839 mV at fast_hot iload=0 (at least -20, at most 20) | 19.16 mV | pass | extracted core |
-| enoff_vout | -2.652 mV at fast_hot clock_stops=1 (at most 10) | 12.65 mV | pass | extracted core |
-| enoff_supply | 0.3450171 uA at fast_hot clock_stops=1 (at most 1) | 0.655 uA | pass | extracted core |
-| gap_peak | 1.814986 V at slow_cold (at most 1.85) | 0.03501 V | pass | extracted core |
-| gap_output | 0.869 mV at typical (at least -20, at most 20) | 19.13 mV | pass | extracted core |
-| phase_margin_noload | 54.5201 deg at fast_hot iload=0 (at least 45) | 9.52 deg | pass | extracted core |
-| miller_cc1_margin | 71.568 deg at fast_hot iload=0.005 (at least 45) | 26.57 deg | pass | extracted core |
-| miller_cc0_margin | 51.3292 deg at typical iload=0 (at least 45) | 6.329 deg | pass | extracted core |
-| dac_line_msb | 0.4913764 % at slow_cold (at most 1) | 0.5086 % | pass | extracted core |
-| trim_reltol | 9.1e-06 mV at typical (at most 0.02) | 0.01999 mV | pass | extracted core |
-| n2_headroom | 0.7544866 V at slow_cold (at least 0.5) | 0.2545 V | pass | extracted core |
-| ramp_end | 6.624 mV at slow_cold (at least -10, at most 10) | 3.376 mV | pass | extracted core |
-| ready_error_5ma | 28.198 mV at typical (at least -36, at most 36) | 7.802 mV | pass | extracted core |
-| ready_after_5ma | 29.99343 mV at slow_cold (at most 36) | 6.007 mV | pass | extracted core |
-| ready_error_light | 5.636 mV at typical (at least -36, at most 36) | 30.36 mV | pass | extracted core |
-| ready_after_light | 5.635218 mV at typical (at most 36) | 30.36 mV | pass | extracted core |
+| release_peak | 1.817222 V at slow_cold (at most 1.85) | 0.03278 V | pass | extracted core |
+| startup_peak | 1.831413 V at slow_cold (at most 1.85) | 0.01859 V | pass | extracted core |
+| release_hot_peak | 1.816206 V at fast_hot iload=0 (at most 1.85) | 0.03379 V | pass | extracted core |
+| release_hot_settled | 0.784 mV at fast_hot iload=0 (at least -20, at most 20) | 19.22 mV | pass | extracted core |
+| enoff_vout | -2.584 mV at fast_hot clock_stops=0 (at most 10) | 12.58 mV | pass | extracted core |
+| enoff_supply | 0.3444343 uA at fast_hot clock_stops=1 (at most 1) | 0.6556 uA | pass | extracted core |
+| gap_peak | 1.813946 V at slow_cold (at most 1.85) | 0.03605 V | pass | extracted core |
+| gap_output | 0.808 mV at typical (at least -20, at most 20) | 19.19 mV | pass | extracted core |
+| phase_margin_noload | 54.517 deg at fast_hot iload=0 (at least 45) | 9.517 deg | pass | extracted core |
+| miller_cc1_margin | 71.546 deg at fast_hot iload=0.005 (at least 45) | 26.55 deg | pass | extracted core |
+| miller_cc0_margin | 51.3347 deg at typical iload=0 (at least 45) | 6.335 deg | pass | extracted core |
+| dac_line_msb | 0.491001 % at slow_cold (at most 1) | 0.509 % | pass | extracted core |
+| trim_reltol | 8.1e-06 mV at typical (at most 0.02) | 0.01999 mV | pass | extracted core |
+| n2_headroom | 0.7544615 V at slow_cold (at least 0.5) | 0.2545 V | pass | extracted core |
+| ramp_end | 6.386 mV at slow_cold (at least -10, at most 10) | 3.614 mV | pass | extracted core |
+| ready_error_5ma | 29.945 mV at typical (at least -36, at most 36) | 6.055 mV | pass | extracted core |
+| ready_after_5ma | 32.18381 mV at slow_cold (at most 36) | 3.816 mV | pass | extracted core |
+| ready_error_light | 5.078 mV at typical (at least -36, at most 36) | 30.92 mV | pass | extracted core |
+| ready_after_light | 5.078012 mV at typical (at most 36) | 30.92 mV | pass | extracted core |
 | stage1_gain | 41.89514 dB at slow_cold (at least 38) | 3.895 dB | pass | extracted core |
-| finite_gain | 0.168995 mV at fast_hot sample 4 (at most 0.1) | -0.069 mV | fail | extracted core |
-| threshold_gap | -0.20023 mV at slow_cold sample 7 (at least -0.1, at most 0.1) | -0.1002 mV | fail | extracted core |
-| clockstop_peak | 1.831407 V at fast_hot iload=0.005 (at most 1.85) | 0.01859 V | pass | extracted core |
+| finite_gain | 0.07246358 mV at fast_hot sample 5 (at most 0.1) | 0.02754 mV | pass | extracted core |
+| threshold_gap | -0.221703 mV at slow_cold sample 10 (at least -0.1, at most 0.1) | -0.1217 mV | fail | extracted core |
+| clockstop_peak | 1.832532 V at fast_hot iload=0.005 (at most 1.85) | 0.01747 V | pass | extracted core |
 | clockstop_ready | 0 at typical iload=0.0001 (at most 0) | 0 | pass | extracted core |
 | clockstop_soft | 0 at typical iload=0.0001 (at most 0) | 0 | pass | extracted core |
-| clockstop_output | 2.532 mV at fast_hot iload=0.0001 (at least -20, at most 20) | 17.47 mV | pass | extracted core |
-| shifter_delay | 3.284266 ns at slow_cold (at most 5) | 1.716 ns | pass | schematic |
-| shifter_leakage | 0.2473476 nA at fast_hot (at most 0.3) | 0.05265 nA | pass | schematic |
-| shifter_leakage_nologic | 0.1947716 nA at fast_hot (at most 0.3) | 0.1052 nA | pass | schematic |
+| clockstop_output | 2.479 mV at fast_hot iload=0.0001 (at least -20, at most 20) | 17.52 mV | pass | extracted core |
+| shifter_delay | 3.439044 ns at slow_cold (at most 5) | 1.561 ns | pass | schematic |
+| shifter_leakage | 0.1704246 nA at fast_hot (at most 0.3) | 0.1296 nA | pass | schematic |
+| shifter_leakage_nologic | 0.1198555 nA at fast_hot (at most 0.3) | 0.1801 nA | pass | schematic |
 | shifter_nologic | 0 at typical (at most 0) | 0 | pass | schematic |
 | shifter_nologic_mismatch | 0 at typical sample 1 (at most 0) | 0 | pass | schematic |
 | translator_step_up | 0.5 mV at typical (at most 1) | 0.5 mV | pass | schematic |
 | translator_step_down | 1 mV at typical (at most 1) | 0 mV | pass | schematic |
-| translator_gated | 6.07162 mV at slow_cold (at most 100) | 93.93 mV | pass | schematic |
-| translator_disabled | 0.001573 mV at typical (at most 100) | 100 mV | pass | schematic |
-| translator_supply_disabled | 1.41601 nA at fast_hot (at most 5) | 3.584 nA | pass | schematic |
+| translator_gated | 6.43151 mV at slow_cold (at most 100) | 93.57 mV | pass | schematic |
+| translator_disabled | 0.00193693 mV at fast_hot (at most 100) | 100 mV | pass | schematic |
+| translator_supply_disabled | 1.21421 nA at fast_hot (at most 5) | 3.786 nA | pass | schematic |
 | control_decode | 0 at typical (at most 0) | 0 | pass | schematic |
 | control_deadtime_fb | 4.9 ns at fast_hot (at least 2) | 2.9 ns | pass | schematic |
 | control_deadtime_ramp | 4.9 ns at fast_hot (at least 2) | 2.9 ns | pass | schematic |
 | control_leakage | 0.716595 nA at fast_hot (at most 3) | 2.283 nA | pass | schematic |
-| nologic_vout | 0.03104841 mV at fast_hot (at most 50) | 49.97 mV | pass | extracted core |
+| nologic_vout | 0.0310484 mV at fast_hot (at most 50) | 49.97 mV | pass | extracted core |
 | nologic_controls | 0 at typical (at most 0) | 0 | pass | extracted core |
-| nologic_supply | 6.134002 nA at fast_hot (at most 1000) | 993.9 nA | pass | extracted core |
+| nologic_supply | 5.308485 nA at fast_hot (at most 1000) | 994.7 nA | pass | extracted core |
 | softstart_error | 0.756 mV at fast_hot (at least -10, at most 10) | 9.244 mV | pass | schematic |
 | softstart_error_temp | 1.668 mV at slow_cold temp=100 (at least -10, at most 10) | 8.332 mV | pass | schematic |
 | softstart_mismatch | 5.382 mV at fast_hot sample 7 (at least -10, at most 10) | 4.618 mV | pass | schematic |
@@ -127,7 +124,7 @@ listed in `signoff/pending` with their reasons.
 | softstart_on | 2.922486 uA at slow_cold (at least 2, at most 4) | 0.9225 uA | pass | schematic |
 | softstart_off | 1.692238 nA at slow_cold temp=100 (at most 3) | 1.308 nA | pass | schematic |
 | softstart_hold | 0.02195306 mV at typical (at most 3) | 2.978 mV | pass | schematic |
-| core_span | 20.186 mV at fast_hot (at least 20) | 0.186 mV | pass | extracted core |
+| core_span | 20.564 mV at fast_hot (at least 20) | 0.564 mV | pass | extracted core |
 
 ## 2. Set-up
 
@@ -163,18 +160,21 @@ The table lists the folders.
 | bench/ | ngspice decks of the regulator, block benches, loop-gain tool |
 | signoff/ | configuration, the locked limits, pending items |
 | tests/ | pytest of the measurement code, test cases, planted faults |
-| doc/ | design review, design failures, crossing runs, the core layout PNG |
+| doc/ | design review, design failures, crossing runs, the core layout PNG, and in attempts/ the records of the three attempts on a row out of reach |
 
 ## 4. CPU time
 
-Every ngspice run uses one thread. The `.ci/run` on a clean clone of
-commit b643a91 took 63.1 min of wall time and 468 min of CPU on 8 cores.
-It ended SIGNOFF FAIL for rimreg on the two pending-list entries named in
-section 1, with the two planted faults of that configuration caught, and
-did not reach the rimreg_core configuration. Each trim run of the
-extracted regulator (8.7 us at reltol 1e-4, two searches) took about
-7.5 min with eight in parallel, so the 36 of them take about 34 min of
-the wall time, and the reltol check's run at 1e-5 ran for more than
-13 min, the last ngspice run left. This is twice the aim of about
-30 min on 8 cores, and on 2 cores the CPU time above comes to well over
-120 min. Shortening the trim runs is open.
+The `.ci/run` on a clean clone of commit d0ace3e took 42.7 min of wall
+time and 296 min of CPU on 8 cores (a low-priority crossing run shared the
+machine for most of it). Each trim run of the extracted regulator (8.7 us
+at reltol 1e-4, two searches) took about 5 min with eight in parallel, so
+the 36 of them take about 23 min of the wall time. Two bench changes cut
+the time from the 63 min of the run before: the clock reaches the
+regulator through its source resistance in place of a kit buffer, whose
+own switching cost 40 % of the trim run's time points, and the
+vlogic-down shifters have a bench of their own at a 1 ns step. The run is
+still over the aim of about 30 min on 8 cores, and on 2 cores the CPU time
+above comes to about 150 min, over the aim of well under 120 min. The trim
+runs cannot be shortened by reading the offset earlier, because the
+regulated offset still settles with a time constant near 0.3 us at
+slow_cold when it is read.
