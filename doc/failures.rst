@@ -351,14 +351,15 @@ about one LSB (the comparator threshold of those samples was -0.97 and
 50 fF.
 
 The second attempt shielded gz from n2 in the layout. The m2 tracks of n2
-and gz ran side by side under the switch row, with 5.84 fF between them.
-A vss track now runs between them wherever they would be adjacent, which
+and gz ran side by side under the switch row, with 5.84 fF between them. A
+vss track now runs between them wherever they would be adjacent, which
 cuts the coupling to 1.44 fF with no change to the netlist. At fast_hot
 ``finite_gain`` fell to 0.072 mV at worst over 12 samples, from 0.169 mV
-with 8 samples over 0.1 mV (bench ``trim``, extracted core, commit
-1c22f40 of a working clone, fast_hot only), and at slow_cold it stayed
-under 0.008 mV in 4 samples. ``threshold_gap`` was still 0.1025 mV at
-fast_hot (sample 12) and -0.115 mV at slow_cold (sample 3 of 4).
+with 8 samples over 0.1 mV (bench ``trim``, extracted core, fast_hot only,
+run in a working clone on the change that is commit 3068a76 here), and at
+slow_cold it stayed under 0.008 mV in 4 samples. ``threshold_gap`` was
+still 0.1025 mV at fast_hot (sample 12) and -0.115 mV at slow_cold (sample
+3 of 4).
 
 The third attempt, on top of the shield, put the fixed sink units at half
 density and widened the auto-zeroed units to w=4 l=8, so that n2 would be
