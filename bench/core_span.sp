@@ -22,9 +22,14 @@ iref  bmir  0     1u
 xbm1  bmir  bmir  vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbm2  ibias bmir  vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbias ibias hi hi vin 0 itail idac ipark icas rimreg_bias
-* The boost latches of the bias block hold either state at DC with en and
-* eq both high. They are set as after the first fall of eq, boosts ended.
-.nodeset v(xbias.done)={vdd} v(xbias.done_b)=0 v(xbias.ended)={vdd} v(xbias.ended_b)=0
+* With en and eq both high, eq sets the first boost latch (done), but the
+* second (ended) holds either state at DC. A nodeset did not keep it: at
+* the comparator's flip the solver found its metastable level (1.45 V at
+* slow_cold), the DAC line boost half on, and the span read 24.4 mV where
+* it is 27.9. The source holds ended high, the state that the sequence
+* leaves after the first fall of eq (boosts ended); it carries no current
+* there, as the latch drives the same level.
+vhold xbias.ended 0 {vdd}
 
 * ---- control levels: calibration, feedback input on the swept source ----
 vhi   hi    0     {vdd}
@@ -41,8 +46,18 @@ xcore vin 0 vref 0 div 0 0 n2 itail idac ipark icas
 
 * ---- offset at zero, full positive and full negative code ----
 .control
+* The balance is found by bisection on the sign of n1 - d1, each point a
+* fresh operating point, then interpolated in the last interval.
 let offs = vector(3)
 let k = 0
+let vlo = 0
+let vhi = 0
+let vmid = 0
+let flo = 0
+let fhi = 0
+let fmid = 0
+let it = 0
+let vbal = 0
 foreach setting 0 1 2
   if $setting = 0
     alterparam span_code_sign=0
@@ -60,13 +75,34 @@ foreach setting 0 1 2
     alterparam span_code_half=1
   end
   reset
-  dc vdiv 1.1 1.3 0.004
-  meas dc vcoarse when v(xcore.n1)=v(xcore.d1)
-  let lo = vcoarse - 0.004
-  let hi = vcoarse + 0.004
-  reset
-  dc vdiv $&lo $&hi 0.0002
-  meas dc vbal when v(xcore.n1)=v(xcore.d1)
+  let vlo = 1.1
+  let vhi = 1.3
+  alter vdiv dc = $&vlo
+  op
+  let flo = v(xcore.n1) - v(xcore.d1)
+  alter vdiv dc = $&vhi
+  op
+  let fhi = v(xcore.n1) - v(xcore.d1)
+  if flo*fhi > 0
+    echo span: no balance between 1.1 and 1.3 V at setting $setting
+    quit 1
+  end
+  let it = 0
+  while it < 18
+    let vmid = (vlo + vhi)/2
+    alter vdiv dc = $&vmid
+    op
+    let fmid = v(xcore.n1) - v(xcore.d1)
+    if fmid*flo > 0
+      let vlo = vmid
+      let flo = fmid
+    else
+      let vhi = vmid
+      let fhi = fmid
+    end
+    let it = it + 1
+  end
+  let vbal = vlo - flo*(vhi - vlo)/(fhi - flo)
   let offs[k] = 1000*(vbal - 1.2)
   let k = k + 1
 end

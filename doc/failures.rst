@@ -458,12 +458,9 @@ boost latch (``ended``, bistable at DC with en and eq high) sat at its
 metastable point near 1.45 V for four points, which moved the DAC line. So
 the figure depends on the solver's path, which the buffer's added nodes
 changed; the cause of the early crossing itself was not traced further.
-The same bench gives 24.4 mV at slow_cold without the buffer (commit
-3068a76). The buffer and the degeneration change were reverted, so the
-case stays in the pending list, with three attempts recorded here: more
-driver current, a larger driver, and the plate buffer. Closing it needs a
-span bench whose latch state cannot move in the sweep, and then the buffer
-again.
+The same bench gave 24.4 mV at slow_cold without the buffer (commit
+3068a76), itself read through the same latch (item 32). The buffer and
+the degeneration change were reverted until the span bench was mended.
 
 30. The translator leans at the crossings
 =========================================
@@ -508,3 +505,25 @@ at the twelve crossings on commit b45a9d4 the shifter leaks 0.222 nA at
 most (0.164 nA with vlogic down), both at sf_hot_3v3, with 4.13 ns of
 delay at ss_hot_3v0 (``signoff sim crossings/rimreg_crossings.toml
 shifter``, schematic, no mismatch).
+
+32. The span bench read through a latch left metastable at DC
+=============================================================
+
+The span benches (``span`` and ``core_span``) swept vdiv in DC and found
+where n1 crossed d1. In calibration en and eq are both high, and there the
+bias block's second boost latch (``ended``) holds either state, since only
+the edge sequence of eq sets it. A nodeset gave its state at the first
+point, but where the comparator flipped the solver carried it to its
+metastable level near 1.45 V, half turning on the DAC line boost, and the
+balance moved. A fresh operating point at each point of a bisection, from
+the same nodeset, fell on the same level. The figures so read were low and
+lopsided: 24.4 mV at slow_cold (24.44 one way, 25.68 the other) and 20.19
+mV at fast_hot, in the clean-clone run of d0ace3e, and 14.7 mV at
+slow_cold with the plate buffer of item 29. Fix: a bench source holds
+``ended`` high, the state that the sequence leaves after the first fall of
+eq, and the balance is found by bisection on fresh operating points. On
+the circuit of d0ace3e the span is then 27.9 mV at slow_cold (27.93 and
+27.88 each way), 26.35 mV at fast_hot and 26.21 mV at typical, in both
+benches (``signoff sim signoff/rimreg.toml span --samples 0`` and
+``signoff sim signoff/rimreg_core.toml core_span --samples 0``, extracted
+core), and each run takes 28 s in place of 87 s.
