@@ -412,8 +412,8 @@ settle count ends (equalise is high from the start of the count to the
 sign decision), so the boost ends 200 ns after the count, at the first
 edge it sees.
 
-29. Start-up at 5 mA slews at ss, 100 C and 3.0 V (open)
-=========================================================
+29. Start-up at 5 mA slews at ss, 100 C and 3.0 V
+=================================================
 
 At the crossing ss_hot_3v0 (ss, 3.0 V, 100 C) start-up at 5 mA settled in
 4.56 us against 4 us, with ``ramp_end`` at 16.0 mV, ``ready_after_5ma`` at
@@ -460,7 +460,8 @@ the figure depends on the solver's path, which the buffer's added nodes
 changed; the cause of the early crossing itself was not traced further.
 The same bench gave 24.4 mV at slow_cold without the buffer (commit
 3068a76), itself read through the same latch (item 32). The buffer and
-the degeneration change were reverted until the span bench was mended.
+the degeneration change were reverted until the span bench was mended,
+and are back in the circuit since.
 
 30. The translator leans at the crossings
 =========================================

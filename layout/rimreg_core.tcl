@@ -9,7 +9,7 @@
 # Total w and l in um as in netlist/rimreg_*.sp, with the instances that
 # use them. A device drawn as several fingers shares its w evenly.
 set size(tg)       {2    0.5}    ;# xfrn xfrp xfdn xfdp xrvn xrvp xrrn xrrp
-set size(tail)     {3.25 2.5}    ;# xtd xtl1-6
+set size(tail)     {3.25 2.5}    ;# xtd xtl1-6 xpc1-2
 set size(pair)     {10   2}      ;# xa1 xa2 xb1 xb2, two fingers each
 set size(load)     {1    8}      ;# xl1a-d xl2a-d
 set size(eq)       {0.84 0.5}    ;# xeq
@@ -25,8 +25,13 @@ set size(qs)       {3.25 2.5}    ;# xqs
 set size(qd)       {1    8}      ;# xqd
 set size(zs)       {0.84 0.5}    ;# xzs
 set size(zd)       {0.42 0.5}    ;# xzd xze
-set size(dsn)      {1    0.5}    ;# xdsn
-set size(dsp)      {2    0.5}    ;# xdsp
+set size(dsn)      {1    0.5}    ;# xdsn xdsr
+set size(dsp)      {2    0.5}    ;# xdsp xdsq
+set size(pk)       {0.42 1}      ;# xpk
+set size(ps)       {1    1}      ;# xps
+set size(pbias)    {1    2}      ;# xpd xpt1-8
+set size(pin)      {1    1}      ;# xpa xpb
+set size(pmirror)  {1    1}      ;# xpm xpo
 set size(s0)       {4    0.5}    ;# xs0
 set size(p0)       {1    0.5}    ;# xp0
 set size(s1)       {4    0.5}    ;# xs1
@@ -271,11 +276,21 @@ row resistors nmos [list \
     [list gap 1.0] \
     [list bodies load {{nsd vss} {nsn vss}}]]
 
+# ---- plate buffer, n-channel half ----
+row plate_n nmos [list \
+    [dummy n pbias 1 vss] \
+    [mos n pk 1 {plate_bias vss} selramp_b] \
+    [mos n pbias 1 {plate_bias vss} plate_bias] \
+    [mos n pbias 1 {plate_tail vss plate_tail vss plate_tail vss plate_tail vss plate_tail} [lrepeat 8 plate_bias]] \
+    [mos n pin 1 {plate_mirror plate_tail} n2] \
+    [mos n pin 1 {plate_tail ndamp} ndamp] \
+    [dummy n pbias 1 vss]]
+
 # ---- n-channel switches and input gates ----
 row switches_n nmos [list \
     [dummy n tg 1 vss] \
     [mos n rs 1 {park ipark} hold] \
-    [mos n dsn 1 {n2 nd0} hold_b] \
+    [mos n dsn 1 {n2 ndn nd0} {hold_b selramp_b}] \
     [mos n zd 1 {n2 n2} eqn2_b] \
     [mos n zs 1 {n2 gz} eqn2] \
     [mos n zd 1 {gz gz} eqn2_b] \
@@ -339,9 +354,9 @@ set anchor(pair) [list 10 $column_x(left)]
 
 # ---- tail mirror and park source, one unit size ----
 set blocks [list [dummy p tail 1 vin]]
-foreach drain {psrc psrc psrc psrc psrc psrc psrc tail tail tail itail tail tail tail gq
-               psrc psrc psrc psrc psrc psrc psrc psrc} {
-    set key [dict get {psrc r0s tail tail itail tail gq qs} $drain]
+foreach drain {plate_source psrc psrc psrc psrc psrc psrc psrc tail tail tail itail tail tail tail gq
+               psrc psrc psrc psrc psrc psrc psrc psrc plate_source} {
+    set key [dict get {psrc r0s tail tail itail tail gq qs plate_source tail} $drain]
     lappend blocks [mos p $key 1 [list vin $drain] itail]
 }
 lappend blocks [dummy p tail 1 vin]
@@ -366,7 +381,10 @@ row switches_p vin [list \
     [mos p r0e 1 {park0 psrc} hold_b] \
     [mos p s1 1 {a c1t} hold] \
     [mos p p1 1 {c1t park} hold_b] \
-    [mos p dsp 1 {n2 nd0} hold] \
+    [mos p dsp 1 {n2 ndp nd0} {hold selramp}] \
+    [mos p ps 1 {plate_bias plate_source} selramp_b] \
+    [mos p pmirror 1 {plate_mirror vin} plate_mirror] \
+    [mos p pmirror 1 {vin ndamp} plate_mirror] \
     [mos p tg 1 {inp vref} selref_b] \
     [mos p tg 1 {inp div} selfb_b] \
     [mos p tg 1 {inm vref} selvref_b] \

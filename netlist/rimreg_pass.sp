@@ -3,15 +3,16 @@
 * ------------------------------------------------------------------------
 * The degeneration caps the driver transconductance near K3 / Rdeg, which
 * keeps the Cc1 loop's crossover below the current-buffer pole at 5 mA.
-* It drops I_pass / G3, 0.70 V at 5 mA and typical and 0.84 V at
-* slow_cold, which leaves n2 at 2.25 V or less at slow_cold and 3.0 V.
+* It drops I_pass / G3, about 0.55 V at 5 mA and typical. At l=5 it left
+* the pass stage almost no current above 5 mA at n2's ceiling at ss, 100 C
+* and 3.0 V, where start-up then slewed.
 
 .subckt rimreg_pass vin vss n2 vout hold hold_b clamp
 
 * ---- driver with current limit ----
 xdr   pg    n2     sd   vss  sky130_fd_pr__nfet_g5v0d10v5 w=40  l=0.5 ad=11.6  as=11.6  pd=81.2  ps=81.2   $ 500 uA at 5 mA; wider loads n2 and slows the Cc1 loop at no load
 xden  sd    hold_b sg   vss  sky130_fd_pr__nfet_g5v0d10v5 w=40  l=0.5 ad=11.6  as=11.6  pd=81.2  ps=81.2   $ off in hold, 80 ohm on
-xdeg  sg    vss    vss  sky130_fd_pr__res_high_po w=1.41 l=5                                                  $ 1.43k at typical, 1.67k at ss and 100 C
+xdeg  sg    vss    vss  sky130_fd_pr__res_high_po w=1.41 l=3.5                                                $ 1.08k at typical, 1.26k at ss and 100 C
 
 * ---- diode and pass device, K3 = 10 ----
 xdi   pg    pg     vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=40  l=0.5 ad=11.6  as=11.6  pd=81.2  ps=81.2   $ 4 uA at no load keeps the pg pole above 20 MHz
