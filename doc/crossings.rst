@@ -156,9 +156,9 @@ configurations without error.
 =======
 
 The figures of sections 3 to 9 come from one run of ``make crossings`` on
-commit f27d6d4, whose circuit is that of 5aa7510. Later commits change
-only this document, the table tool and the form of the target's recipe.
-For each bench the target runs
+commit f53623e, the circuit with the stage-2 plate buffer and the driver
+degeneration at l=3.5 (design failures, items 29 and 32). For each bench
+the target runs
 
 ::
 
@@ -171,8 +171,9 @@ kept in ``build/crossings/BENCH.txt`` and every run's deck and log under
 ``build/crossings/BENCH/spec``. ``--samples 0`` leaves out the rows with
 mismatch samples, so each bench runs once a corner with no mismatch. The
 benches ``startup`` and ``core_span`` hold the core on its extracted
-netlist, and the four block benches hold schematics only. The target is not
-part of CI, and the run took 56 min of wall time on 2 cores.
+netlist, and the block benches hold schematics only. The target is not
+part of CI, and the run took about 47 min of wall time on 2 cores, at low
+priority beside other runs.
 
 Four rows of the soft-start bench sweep temperature over -40 and 100 C,
 and ``signoff sim`` keeps that sweep at every corner, so each corner of
@@ -188,6 +189,8 @@ the row's limit in the heading, and names the rows missed at that corner.
 ==========
 
 The table below gives the outcome of each bench over its crossing corners.
+Every row is met at every crossing in this run. Section 10 lists the rows
+that an earlier run missed and what changed for them.
 
 .. list-table::
    :header-rows: 1
@@ -195,35 +198,49 @@ The table below gives the outcome of each bench over its crossing corners.
    * - Bench
      - Corners
      - Rows missed
+     - Closest row
    * - ``shifter``
      - 12
-     - ``shifter_leakage`` (0.386 nA) and ``shifter_leakage_nologic``
-       (0.328 nA) at sf_hot_3v3, at most 0.3 nA
+     - none
+     - ``shifter_delay`` 4.13 ns at ss_hot_3v0 (at most 5)
+   * - ``shifter_off``
+     - 12
+     - none
+     - ``shifter_leakage_nologic`` 0.164 nA at sf_hot_3v3 (at most 0.3)
    * - ``translator``
      - 12
-     - ``translator_step_up`` at five corners (worst 20 mV at
-       sf_cold_3v3) and ``translator_step_down`` at four (worst 10 mV at
-       fs_cold_3v3), at most 1 mV
+     - none
+     - ``translator_step_up`` and ``translator_step_down`` at their
+       limit of 1 mV at sf_cold_3v3 and ff_hot_3v0 (the bench steps in
+       0.5 mV)
    * - ``control``
      - 12
      - none
+     - ``control_deadtime_fb`` and ``control_deadtime_ramp`` 3.2 ns at
+       ff_cold_3v6 (at least 2)
    * - ``softstart``
      - 12, each at both temperature ends
      - none
+     - ``softstart_settle`` 371 ns at ss_hot_3v0 and 100 C (at most 450)
    * - ``core_span``
      - 12
-     - none (least 21.6 mV at ss_cold_3v0_rclow, at least 20 mV)
+     - none
+     - 21.5 mV at ss_cold_3v0_rclow (at least 20)
    * - ``startup``
      - 16
-     - ``dac_line_msb`` at ss_cold_3v0_rclow (2.65 %), ss_room_3v0
-       (2.12 %) and ss_hot_3v0 (1.42 %), at most 1 %, and at ss_hot_3v0
-       also ``startup`` (4.474 us, at most 4), ``ramp_end`` (10.35 mV,
-       -10 to 10) and ``ready_after_5ma`` (39.5 mV, at most 36)
+     - none
+     - ``ready_after_5ma`` 33.2 mV and ``ready_error_5ma`` -33.2 mV at
+       ss_hot_3v0 (36 mV), ``ramp_end`` 8.5 mV there (10 mV)
+
+The start-up at ss_hot_3v0 is met with thin margins: 2.8 mV on the ready
+rows and 1.5 mV on ``ramp_end``. Extraction of the blocks outside the core
+and mismatch, neither in this run, can take them.
 
 4. Level shifter
 ================
 
-The shifter bench (``bench/blocks/shifter.sp``) gives these figures.
+The shifter bench (``bench/blocks/shifter.sp``, vlogic up) gives these
+figures.
 
 .. list-table::
    :header-rows: 1
@@ -231,78 +248,111 @@ The shifter bench (``bench/blocks/shifter.sp``) gives these figures.
    * - Corner
      - ``shifter_delay`` (ns), at most 5
      - ``shifter_leakage`` (nA), at most 0.3
+     - Rows missed
+   * - ss_cold_3v6
+     - 3.410
+     - 0.041
+     - none
+   * - ff_hot_3v0
+     - 2.793
+     - 0.147
+     - none
+   * - tt_cold_3v3
+     - 2.455
+     - 0.038
+     - none
+   * - tt_hot_3v3
+     - 3.133
+     - 0.101
+     - none
+   * - ss_hot_3v0
+     - 4.127
+     - 0.069
+     - none
+   * - ff_cold_3v6
+     - 1.919
+     - 0.042
+     - none
+   * - sf_cold_3v3
+     - 2.518
+     - 0.040
+     - none
+   * - sf_hot_3v3
+     - 3.131
+     - 0.222
+     - none
+   * - fs_cold_3v3
+     - 2.469
+     - 0.040
+     - none
+   * - fs_hot_3v3
+     - 3.195
+     - 0.098
+     - none
+   * - ff_hot_3v6_rchigh
+     - 2.503
+     - 0.170
+     - none
+   * - ss_cold_3v0_rclow
+     - 3.439
+     - 0.034
+     - none
+
+The shifter bench with vlogic down (``bench/blocks/shifter_off.sp``)
+gives these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
      - ``shifter_leakage_nologic`` (nA), at most 0.3
      - ``shifter_nologic``, at most 0
      - Rows missed
    * - ss_cold_3v6
-     - 3.250
-     - 0.040
      - 0.032
      - 0
      - none
    * - ff_hot_3v0
-     - 2.376
-     - 0.219
-     - 0.179
+     - 0.109
      - 0
      - none
    * - tt_cold_3v3
-     - 2.271
-     - 0.040
      - 0.030
      - 0
      - none
    * - tt_hot_3v3
-     - 2.743
-     - 0.136
-     - 0.111
+     - 0.076
      - 0
      - none
    * - ss_hot_3v0
-     - 3.689
-     - 0.084
-     - 0.069
+     - 0.054
      - 0
      - none
    * - ff_cold_3v6
-     - 1.751
-     - 0.040
      - 0.032
      - 0
      - none
    * - sf_cold_3v3
-     - 2.386
-     - 0.042
      - 0.030
      - 0
      - none
    * - sf_hot_3v3
-     - 2.780
-     - 0.386
-     - 0.328
+     - 0.164
      - 0
-     - ``shifter_leakage``, ``shifter_leakage_nologic``
+     - none
    * - fs_cold_3v3
-     - 2.236
-     - 0.037
      - 0.030
      - 0
      - none
    * - fs_hot_3v3
-     - 2.759
-     - 0.106
-     - 0.072
+     - 0.070
      - 0
      - none
    * - ff_hot_3v6_rchigh
-     - 2.170
-     - 0.247
-     - 0.195
+     - 0.120
      - 0
      - none
    * - ss_cold_3v0_rclow
-     - 3.284
-     - 0.034
      - 0.027
      - 0
      - none
@@ -325,87 +375,87 @@ The translator bench (``bench/blocks/translator.sp``) gives these figures.
    * - ss_cold_3v6
      - 0.500
      - 0.500
-     - 6.072
+     - 6.431
      - 0.002
-     - 0.416
+     - 0.463
      - none
    * - ff_hot_3v0
      - 0.500
-     - 0.500
-     - 0.170
-     - 0.001
-     - 1.416
+     - 1.000
+     - 0.250
+     - 0.002
+     - 1.214
      - none
    * - tt_cold_3v3
-     - 3.000
      - 0.500
-     - 0.019
+     - 0.500
+     - 0.573
      - 0.001
-     - 0.521
-     - ``translator_step_up``
+     - 0.471
+     - none
    * - tt_hot_3v3
      - 0.500
-     - 4.000
-     - 0.445
-     - 0.002
-     - 1.075
-     - ``translator_step_down``
+     - 1.000
+     - 0.728
+     - 0.003
+     - 0.878
+     - none
    * - ss_hot_3v0
      - 0.500
-     - 5.000
-     - 9.688
+     - 1.000
+     - 9.291
      - 0.004
-     - 0.976
-     - ``translator_step_down``
+     - 0.788
+     - none
    * - ff_cold_3v6
-     - 7.000
      - 0.500
-     - 0.023
+     - 0.500
+     - 0.467
      - 0.001
-     - 0.538
-     - ``translator_step_up``
+     - 0.464
+     - none
    * - sf_cold_3v3
-     - 20.00
+     - 1.000
      - 0.500
-     - 0.170
+     - 0.386
      - 0.001
-     - 0.525
-     - ``translator_step_up``
+     - 0.481
+     - none
    * - sf_hot_3v3
-     - 7.000
      - 0.500
-     - 0.214
-     - 0.002
-     - 2.017
-     - ``translator_step_up``
+     - 0.500
+     - 0.396
+     - 0.003
+     - 1.967
+     - none
    * - fs_cold_3v3
      - 0.500
-     - 10.00
-     - 0.197
+     - 0.500
+     - 0.736
      - 0.001
-     - 0.428
-     - ``translator_step_down``
+     - 0.435
+     - none
    * - fs_hot_3v3
      - 0.500
-     - 7.000
-     - 1.044
-     - 0.002
-     - 0.835
-     - ``translator_step_down``
+     - 0.500
+     - 1.008
+     - 0.003
+     - 0.793
+     - none
    * - ff_hot_3v6_rchigh
      - 0.500
-     - 0.500
-     - 0.164
-     - 0.001
-     - 1.417
+     - 1.000
+     - 0.282
+     - 0.002
+     - 1.214
      - none
    * - ss_cold_3v0_rclow
-     - 4.000
      - 0.500
-     - 5.710
+     - 0.500
+     - 5.143
      - 0.002
-     - 0.494
-     - ``translator_step_up``
+     - 0.463
+     - none
 
 6. Control decode
 =================
@@ -512,123 +562,122 @@ The soft-start bench (``bench/blocks/softstart.sp``) gives these figures.
      - ``softstart_hold`` (mV), at most 3
      - Rows missed
    * - ss_cold_3v6
-     - 0.665
-     - 335.6
+     - 0.661
+     - 337.6
      - 0.000
-     - 0.046
-     - 2.977
-     - 0.876
+     - 0.038
+     - 3.036
+     - 0.874
      - 0.025
      - none
    * - ff_hot_3v0
-     - 0.822
-     - 299.7
-     - 2.771
-     - -0.133
-     - 2.763
-     - 1.561
+     - 0.777
+     - 301.7
+     - 2.421
+     - -0.131
+     - 2.842
+     - 1.558
      - 0.017
      - none
    * - tt_cold_3v3
-     - 0.485
-     - 319.5
-     - 0.002
-     - -0.002
-     - 2.846
-     - 0.899
+     - 0.476
+     - 313.5
+     - 0.009
+     - -0.004
+     - 2.962
+     - 0.895
      - 0.024
      - none
    * - tt_hot_3v3
-     - 1.215
-     - 321.7
-     - 1.543
-     - -0.280
-     - 2.863
-     - 1.519
+     - 1.192
+     - 325.7
+     - 1.322
+     - -0.300
+     - 2.911
+     - 1.516
      - 0.023
      - none
    * - ss_hot_3v0
-     - 1.778
-     - 373.2
-     - 0.666
-     - -0.643
-     - 2.820
-     - 1.696
+     - 1.668
+     - 371.2
+     - 0.577
+     - -0.562
+     - 2.891
+     - 1.692
      - 0.031
      - none
    * - ff_cold_3v6
-     - 0.353
-     - 267.1
-     - 0.181
-     - -0.001
-     - 3.000
-     - 0.809
+     - 0.337
+     - 279.1
+     - 0.230
+     - -0.002
+     - 3.041
+     - 0.805
      - 0.034
      - none
    * - sf_cold_3v3
-     - 0.252
-     - 330.0
-     - 0.000
-     - 0.002
-     - 2.774
-     - 0.958
+     - 0.263
+     - 318.0
+     - 0.007
+     - -0.004
+     - 2.943
+     - 0.952
      - 0.026
      - none
    * - sf_hot_3v3
-     - 0.982
-     - 328.7
-     - 1.282
-     - -0.326
-     - 2.822
-     - 1.620
+     - 0.935
+     - 330.6
+     - 1.139
+     - -0.316
+     - 2.891
+     - 1.617
      - 0.030
      - none
    * - fs_cold_3v3
-     - 0.740
-     - 307.6
-     - 0.032
-     - -0.007
-     - 2.911
-     - 0.838
+     - 0.718
+     - 309.6
+     - 0.039
+     - -0.008
+     - 2.983
+     - 0.836
      - 0.023
      - none
    * - fs_hot_3v3
-     - 1.436
-     - 313.6
-     - 1.745
-     - -0.226
-     - 2.905
-     - 1.423
+     - 1.433
+     - 321.6
+     - 1.451
+     - -0.270
+     - 2.932
+     - 1.420
      - 0.028
      - none
    * - ff_hot_3v6_rchigh
-     - 0.812
-     - 319.9
-     - 0.070
-     - -0.047
-     - 3.128
-     - 1.388
+     - 0.747
+     - 345.8
+     - 0.048
+     - -0.044
+     - 3.018
+     - 1.386
      - 0.016
      - none
    * - ss_cold_3v0_rclow
-     - 0.644
-     - 307.9
-     - 0.693
-     - -0.021
-     - 2.727
-     - 0.997
+     - 0.633
+     - 299.9
+     - 0.775
+     - -0.013
+     - 2.845
+     - 0.993
      - 0.020
      - none
-
-The closest approach to a limit is in the runs at the other temperature
-end: ``softstart_overshoot`` reaches 4.53 mV (at most 5) at
-ss_cold_3v0_rclow run at 100 C.
 
 8. Trim span of the core
 ========================
 
 The span bench of the drawn core (``bench/core_span.sp``, row ``core_span``
-of ``signoff/rimreg_core.toml``) gives these figures.
+of ``signoff/rimreg_core.toml``) gives these figures. The bench holds the
+bias block's boost latch in its sequenced state and finds each balance by
+bisection (design failures, item 32); the figures of the earlier run came
+from a DC sweep through that latch.
 
 .. list-table::
    :header-rows: 1
@@ -637,45 +686,44 @@ of ``signoff/rimreg_core.toml``) gives these figures.
      - ``core_span`` (mV), at least 20
      - Rows missed
    * - ss_cold_3v6
-     - 30.68
+     - 30.60
      - none
    * - ff_hot_3v0
-     - 22.11
+     - 22.08
      - none
    * - tt_cold_3v3
-     - 26.19
+     - 26.08
      - none
    * - tt_hot_3v3
-     - 26.38
+     - 26.36
      - none
    * - ss_hot_3v0
-     - 28.09
+     - 28.07
      - none
    * - ff_cold_3v6
-     - 25.90
+     - 25.81
      - none
    * - sf_cold_3v3
-     - 25.58
+     - 25.41
      - none
    * - sf_hot_3v3
-     - 26.14
+     - 26.10
      - none
    * - fs_cold_3v3
-     - 26.85
+     - 26.79
      - none
    * - fs_hot_3v3
      - 26.64
      - none
    * - ff_hot_3v6_rchigh
-     - 34.10
+     - 34.15
      - none
    * - ss_cold_3v0_rclow
-     - 21.62
+     - 21.55
      - none
 
-The span follows the passives more than the transistors. With res and cap
-low it falls to 21.6 mV at ss_cold_3v0_rclow and 22.1 mV at ff_hot_3v0,
-1.6 and 2.1 mV above the row, and with them high it is 28.1 to 34.1 mV.
+The span follows the passives more than the transistors: it is lowest
+with res and cap low (21.5 mV at ss_cold_3v0_rclow).
 
 9. Start-up
 ===========
@@ -696,160 +744,156 @@ gives these figures.
      - ``ready_after_5ma`` (mV), at most 36
      - Rows missed
    * - ss_cold_3v6
-     - 3.416
-     - 1.816
-     - 0.339
-     - 1.514
-     - 4.246
-     - 16.30
-     - 16.41
+     - 3.458
+     - 1.812
+     - 0.120
+     - 1.736
+     - 5.774
+     - 10.32
+     - 11.06
      - none
    * - ff_hot_3v0
-     - 3.359
-     - 1.832
-     - 0.838
-     - 1.175
-     - 3.159
-     - 33.22
-     - 33.22
+     - 3.372
+     - 1.811
+     - 0.321
+     - 1.375
+     - 2.807
+     - 10.57
+     - 10.64
      - none
    * - tt_cold_3v3
-     - 3.301
-     - 1.815
-     - 0.519
-     - 1.332
-     - 1.660
-     - 14.11
-     - 14.11
+     - 3.309
+     - 1.810
+     - 0.133
+     - 1.538
+     - 2.164
+     - 8.892
+     - 8.892
      - none
    * - tt_hot_3v3
-     - 3.492
-     - 1.831
-     - 0.709
-     - 1.353
-     - 6.107
-     - 26.29
-     - 32.78
+     - 3.531
+     - 1.811
+     - 0.320
+     - 1.573
+     - 5.794
+     - 3.716
+     - 11.05
      - none
    * - ss_hot_3v0
-     - 4.474
-     - 1.838
-     - 1.416
-     - 0.738
-     - 10.35
-     - -29.42
-     - 39.49
-     - ``startup``, ``dac_line_msb``, ``ramp_end``, ``ready_after_5ma``
+     - 3.741
+     - 1.817
+     - 0.748
+     - 1.018
+     - 8.537
+     - -33.16
+     - 33.15
+     - none
    * - ff_cold_3v6
-     - 3.118
-     - 1.804
-     - 0.096
-     - 1.887
-     - -0.669
-     - 1.956
-     - 1.956
+     - 3.163
+     - 1.806
+     - 0.003
+     - 2.051
+     - -0.110
+     - 1.933
+     - 1.933
      - none
    * - sf_cold_3v3
-     - 3.318
-     - 1.812
-     - 0.776
-     - 1.424
-     - 1.617
-     - 11.89
-     - 11.89
+     - 3.320
+     - 1.808
+     - 0.140
+     - 1.633
+     - 1.965
+     - 6.938
+     - 6.937
      - none
    * - sf_hot_3v3
-     - 3.462
-     - 1.829
-     - 0.691
-     - 1.443
-     - 4.729
-     - 25.86
-     - 30.00
+     - 3.498
+     - 1.809
+     - 0.326
+     - 1.668
+     - 4.435
+     - 4.321
+     - 9.111
      - none
    * - fs_cold_3v3
-     - 3.300
-     - 1.819
-     - 0.378
-     - 1.240
-     - 2.054
-     - 17.19
-     - 17.19
+     - 3.313
+     - 1.813
+     - 0.126
+     - 1.443
+     - 2.635
+     - 11.40
+     - 11.40
      - none
    * - fs_hot_3v3
-     - 3.532
-     - 1.834
-     - 0.713
-     - 1.262
-     - 7.776
-     - 24.84
-     - 35.91
+     - 3.574
+     - 1.814
+     - 0.311
+     - 1.479
+     - 7.459
+     - 2.027
+     - 13.90
      - none
    * - ff_hot_3v6_rchigh
-     - 3.459
-     - 1.827
-     - 0.326
-     - 1.699
-     - 4.253
-     - 23.87
-     - 27.64
+     - 3.554
+     - 1.811
+     - 0.151
+     - 1.929
+     - 5.688
+     - 1.204
+     - 10.53
      - none
    * - ss_cold_3v0_rclow
-     - 3.324
-     - 1.818
-     - 2.650
-     - 1.015
-     - 2.703
-     - 17.94
-     - 17.94
-     - ``dac_line_msb``
+     - 3.312
+     - 1.810
+     - 0.397
+     - 1.205
+     - 2.513
+     - 9.255
+     - 9.255
+     - none
    * - ss_room_3v0
-     - 3.613
-     - 1.826
-     - 2.117
-     - 0.753
-     - 7.248
-     - 3.747
-     - 28.17
-     - ``dac_line_msb``
+     - 3.603
+     - 1.817
+     - 0.587
+     - 1.018
+     - 6.718
+     - -0.523
+     - 17.45
+     - none
    * - ff_room_3v6
-     - 3.189
-     - 1.814
-     - 0.203
-     - 1.911
-     - -0.020
-     - 11.79
-     - 11.79
+     - 3.236
+     - 1.806
+     - 0.074
+     - 2.078
+     - 0.889
+     - 3.844
+     - 3.844
      - none
    * - sf_room_3v3
-     - 3.392
-     - 1.823
-     - 0.789
-     - 1.437
-     - 3.316
-     - 23.72
-     - 23.98
+     - 3.412
+     - 1.807
+     - 0.232
+     - 1.653
+     - 3.128
+     - 6.330
+     - 6.816
      - none
    * - fs_room_3v3
-     - 3.410
-     - 1.821
-     - 0.538
-     - 1.255
-     - 4.086
-     - 22.39
-     - 22.63
+     - 3.432
+     - 1.815
+     - 0.216
+     - 1.463
+     - 4.755
+     - 13.80
+     - 14.31
      - none
-
-Two rows come close at corners where they are met: ``ready_error_5ma`` is
-33.22 mV at ff_hot_3v0 and ``ready_after_5ma`` 35.91 mV at fs_hot_3v3,
-against 36 mV.
 
 The design review asks for the DAC line error at the MSB trial at -40, 27
 and 100 C at each process corner. The table below gives
 ``dac_line_msb`` (%, at most 1) in that arrangement, with every corner
 of this run that falls in a cell. The three cells of the locked corners
-hold no run of their own here. Of those, the README's table (the sign-off
-run of commit 41b35ed) gives 2.65 % at slow_cold as the worst of the three.
+hold no run of their own here; the README's table gives their sign-off
+figures.
 
 .. list-table::
    :header-rows: 1
@@ -859,162 +903,65 @@ run of commit 41b35ed) gives 2.65 % at slow_cold as the worst of the three.
      - 27 C
      - 100 C
    * - tt
-     - 0.519 (tt_cold_3v3)
+     - 0.133 (tt_cold_3v3)
      - typical, locked, not run
-     - 0.709 (tt_hot_3v3)
+     - 0.320 (tt_hot_3v3)
    * - ss
-     - 0.339 (ss_cold_3v6); 2.650 (ss_cold_3v0_rclow); slow_cold, locked,
+     - 0.120 (ss_cold_3v6); 0.397 (ss_cold_3v0_rclow); slow_cold, locked,
        not run
-     - 2.117 (ss_room_3v0)
-     - 1.416 (ss_hot_3v0)
+     - 0.587 (ss_room_3v0)
+     - 0.748 (ss_hot_3v0)
    * - ff
-     - 0.096 (ff_cold_3v6)
-     - 0.203 (ff_room_3v6)
-     - 0.838 (ff_hot_3v0); 0.326 (ff_hot_3v6_rchigh); fast_hot, locked, not
+     - 0.003 (ff_cold_3v6)
+     - 0.074 (ff_room_3v6)
+     - 0.321 (ff_hot_3v0); 0.151 (ff_hot_3v6_rchigh); fast_hot, locked, not
        run
    * - sf
-     - 0.776 (sf_cold_3v3)
-     - 0.789 (sf_room_3v3)
-     - 0.691 (sf_hot_3v3)
+     - 0.140 (sf_cold_3v3)
+     - 0.232 (sf_room_3v3)
+     - 0.326 (sf_hot_3v3)
    * - fs
-     - 0.378 (fs_cold_3v3)
-     - 0.538 (fs_room_3v3)
-     - 0.713 (fs_hot_3v3)
+     - 0.126 (fs_cold_3v3)
+     - 0.216 (fs_room_3v3)
+     - 0.311 (fs_hot_3v3)
 
-Every ss corner at 3.0 V misses the row, at all three temperatures, while
-ss at 3.6 V and -40 C gives 0.34 %. No other process misses it.
+The ss corners at 3.0 V are the worst, 0.75 % at ss_hot_3v0, and every
+cell meets the row.
 
-10. Failures
-============
+10. Failures of the earlier run
+===============================
 
-Every row missed at a crossing is listed below with its figure and what
-the waveforms or operating points show. No block was changed for them.
-
-10.1 Shifter supply current at sf_hot_3v3
------------------------------------------
-
-``shifter_leakage`` is 0.386 nA and ``shifter_leakage_nologic`` 0.328 nA
-at sf_hot_3v3, against 0.3 nA for both. At fast_hot the README's sign-off
-run gives 0.247 and 0.195 nA. An operating point of the shifter at sf,
-3.3 V and 100 C, with vlogic up and in low, shows the current spread over
-the off devices of the latch and the outputs: 116 pA in the latch pull-down
-``xpd1``, 86 pA in the output NMOS ``xobn``, about 50 pA in each device of
-the vlogic detector's inverter and 44 pA in the keeper ``xkp1``. At ff,
-3.3 V and 100 C the same NMOS devices carry about half as much (59 pA in
-``xpd1``, 41 pA in ``xobn``), so in this kit the off current of the 5 V
-NMOS at 100 C is higher at sf than at ff, and the locked fast_hot corner
-is not the worst case for this row.
-
-10.2 Translator decisions on small steps
-----------------------------------------
-
-``translator_step_up`` and ``translator_step_down`` (at most 1 mV each)
-are missed at nine of the twelve corners, worst at sf_cold_3v3 (20 mV
-up) and fs_cold_3v3 (10 mV down). Only ss_cold_3v6, ff_hot_3v0 and
-ff_hot_3v6_rchigh meet both. The bench deck was rerun at level 1.0 V to
-read the first five decisions (steps of 0, 0.5, -0.5, 1 and -1 mV). The
-table below gives the jump of in1 when the auto-zero switch ``xzero1``
-opens, the movement of out1 up to the sample and the decisions, the
-first line being tt at 27 C for comparison.
+An earlier run of ``make crossings`` (commit f27d6d4, circuit of 5aa7510)
+missed these rows. Each was mended in the circuit or the bench, and the
+run of section 2 meets all of them. The design failures document holds
+each one's cause and fix.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - in1 jump at opening (mV)
-     - out1 from opening to sample (mV)
-     - dec
-   * - tt, 27 C
-     - 0.03 to 0.07
-     - -5.5 to 2.6
-     - follows the step from 1 mV
-   * - tt_cold_3v3
-     - -0.23
-     - 0.1 to 9.1
-     - low for all five
-   * - tt_hot_3v3
-     - 0.28 to 0.32
-     - -9.3 to -2.5
-     - high for all five
-   * - sf_cold_3v3
-     - -1.04
-     - 23 to 34
-     - low for all five
-   * - fs_cold_3v3
-     - 0.89 to 0.92
-     - -26 to -17
-     - high for all five
-
-The charge that ``xzero1`` leaves on in1 is balanced by the slow fall of
-eq_sw (``xeq2n``, L of 1.5 um) against the dummies, and that length was
-set on the zero-step decision at the three locked corners only. The
-balance moves with temperature and with the skew between NMOS and PMOS,
-which the locked corners never separate, so at the crossings every small
-decision leans to one side by more than the 1 mV of the rows. Its effect
-on the trimmed offset of the regulator was not simulated at these corners.
-For scale, one LSB of the trim moves n2 by about 20 to 25 mV in a 100 ns
-decision at fast_hot and by 90 to 190 mV at slow_cold (bench ``trim``,
-decisions of the search), so a lean of 10 to 20 mV can cost up to about
-one LSB at the crossings.
-
-10.3 DAC line at the MSB trial, ss at 3.0 V
--------------------------------------------
-
-``dac_line_msb`` is 2.65 % at ss_cold_3v0_rclow, 2.12 % at ss_room_3v0 and
-1.42 % at ss_hot_3v0, against at most 1 %. The unit current at the MSB
-trial is low in each case (90.7 nA against 93.2 nA at ss_cold_3v0_rclow).
-The deck was rerun at ss_cold_3v0_rclow with vin, the DAC line and the
-probe current written out. The line falls from 2.78 V at en. The
-source-gate voltage of the units comes within 10 mV of its final 1.267 V
-at 1.56 us, within 2 mV at 1.70 us and within 1 mV at 1.76 us, just after
-the MSB trial (1.65 to 1.75 us), over which it is 2.2 mV short on average.
-The bench's ``dac_line_error_mv`` (5.1 mV there) also holds the 2.8 mV
-drop of vin across the bench's 0.5 ohm supply at 5 mA, which the line
-follows, so it reads 2.8 to 3.7 mV even where the row is met. At ss, -40 C
-and 3.6 V the bench reads 3.07 mV, about 0.3 mV once the drop of vin is
-taken off (0.34 %). Why the last millivolts settle more slowly at 3.0 V
-was not split further. The DAC boost is being reworked, so these figures
-are expected to move.
-
-10.4 Start-up at ss_hot_3v0
----------------------------
-
-At ss_hot_3v0 the start-up misses three more rows: ``startup`` is 4.474 us
-(at most 4), ``ramp_end`` 10.35 mV (-10 to 10) and ``ready_after_5ma``
-39.5 mV (at most 36). ``startup_peak`` is met with 1.838 V. The deck was
-rerun at that corner with vout, the ramp, vref, soft, ready and n2
-written out, and the waveforms read as follows.
-
-- The soft start runs from 3.05 to 3.65 us. The ramp reaches vref at
-  3.47 us and overshoots it by up to 28 mV at 3.53 us, with vout at
-  0.75 V, and it is 9.9 mV above vref at the hand-over. In the soft-start
-  block bench at the same corner, where the input device is held
-  balanced, the overshoot is 0.67 mV.
-- vout lags the ramp. It is 1.09 V at the hand-over, and its rise then
-  slows from 1.7 V/us to 0.26 V/us by 4.25 us, when ready rises with vout
-  at 1.77 V, 29 mV under its final value. n2 meanwhile stays between 2.23
-  and 2.28 V (2.26 V in regulation), so the loop is settling, not
-  slewing.
-- vout passes 1.8 V near 4.35 us, peaks at 1.838 V at 4.77 us, 38 mV
-  above its final value, and then decays with a time constant of about
-  0.5 us (17.7 mV at 5.5 us, 2.6 mV at 6.5 us). It stays within 2 % from
-  4.97 us.
-
-The loop bench at ss_hot_3v0 and 5 mA (``signoff sim
-crossings/rimreg_crossings.toml loop --corner ss_hot_3v0 --at iload=5e-3
---samples 0 -j 2``, extracted core) gives 76.5 degrees of phase margin at
-a 334 kHz crossover, with 70.8 and 69.5 degrees in the Cc1 and Cc0 loops.
-The decay after the peak matches that crossover, so the small-signal loop
-is well damped and the overshoot is not ringing. Nothing changes in the
-circuit at the ready edge (the FSM only raises ready in RUN), so the
-overshoot belongs to the response to the hand-over at 3.65 us. Its slow
-second part was not traced further.
-
-At ss_room_3v0 the same figures are 3.61 us, 7.25 mV and 28.2 mV, so at
-ss and 3.0 V they grow with temperature. The README's sign-off run gives
-3.51 us at slow_cold. The compensation of the core is being changed,
-so these figures are expected to move.
-
+   * - Bench
+     - Missed in the earlier run
+     - Fix (design failures item)
+   * - ``shifter``
+     - ``shifter_leakage`` 0.386 nA and ``shifter_leakage_nologic``
+       0.328 nA at sf_hot_3v3 (at most 0.3)
+     - off NMOS devices at L of 1 to 2 um (31)
+   * - ``translator``
+     - ``translator_step_up`` at five corners (20 mV at sf_cold_3v3) and
+       ``translator_step_down`` at four (10 mV at fs_cold_3v3), at most 1
+       mV
+     - a reference half for stage 1 on the same switch lines, a mirror
+       stage 2 and an auto-zeroed stage 3 (30)
+   * - ``startup``
+     - ``dac_line_msb`` 2.65 % at ss_cold_3v0_rclow, 2.12 % at
+       ss_room_3v0 and 1.42 % at ss_hot_3v0 (at most 1)
+     - the DAC line boost sink switched at its gate, not its drain (28)
+   * - ``startup``
+     - at ss_hot_3v0, ``startup`` 4.474 us (at most 4), ``ramp_end``
+       10.35 mV (at most 10) and ``ready_after_5ma`` 39.5 mV (at most 36)
+     - a plate buffer for the n2 damping network during the ramp and the
+       driver degeneration at l=3.5 (29), after the span bench was mended
+       (32)
 
 11. Not run
 ===========
@@ -1022,10 +969,7 @@ so these figures are expected to move.
 No crossing was run with mismatch, so the rows with samples
 (``shifter_nologic_mismatch``, ``softstart_mismatch``, ``offset_trimmed``
 and the other trim rows) were judged only at the locked corners. No bench
-other than the six above was run at the crossings, apart from the loop
-bench at ss_hot_3v0 and 5 mA of section 10.4, and no block was changed
-for the failures of section 10. The reruns of that section (translator,
-start-up at ss_cold_3v0_rclow and at ss_hot_3v0) copied the decks of
-this run and changed only their control sections, and the shifter's
-operating points came from a small deck of their own on the same
-netlist. None of them is part of ``make crossings``.
+other than the seven above was run at the crossings, so the loop, load
+step, supply rejection, trim and power-down rows are judged only at the
+locked corners. The blocks outside the core are schematics in every run
+of this document.

@@ -461,7 +461,11 @@ changed; the cause of the early crossing itself was not traced further.
 The same bench gave 24.4 mV at slow_cold without the buffer (commit
 3068a76), itself read through the same latch (item 32). The buffer and
 the degeneration change were reverted until the span bench was mended,
-and are back in the circuit since.
+and are back in the circuit since (commit f53623e). There ``make
+crossings`` gives at ss_hot_3v0 3.74 us, ``ramp_end`` 8.54 mV, the ready
+rows at -33.2 and 33.2 mV and a peak of 1.817 V, and meets every start-up
+row at the sixteen crossing corners (rimreg crossing corners, sections 3
+and 9). The margins at ss_hot_3v0 stay thin, 2.8 mV on the ready rows.
 
 30. The translator leans at the crossings
 =========================================
