@@ -532,3 +532,27 @@ the circuit of d0ace3e the span is then 27.9 mV at slow_cold (27.93 and
 benches (``signoff sim signoff/rimreg.toml span --samples 0`` and
 ``signoff sim signoff/rimreg_core.toml core_span --samples 0``, extracted
 core), and each run takes 28 s in place of 87 s.
+
+33. Faster trim tolerances made the FSM's simulator step back in time
+=====================================================================
+
+The 36 trim runs are about 160 of the 296 CPU minutes of a CI run. On a
+copied deck of a typical sample (commit d0ace3e), 4 min 7 s at reltol 1e-4
+and a 2 ns maximum step, ngspice spent 168 of 236 s loading the devices,
+over 10732 accepted and 2077 rejected time points. Settings that left the
+time points unchanged: trtol 20 and 50 and itl4 30 gave the same counts,
+so the step is not held by the truncation error or by failed Newton
+iterations but by the events of the FSM and its bridges. The Gear method
+took 5 min 37 s. Device bypass took as long and moved the offset by
+0.013 mV. Stopping the clock after the second search saved 2 %. Looser
+tolerances did save time: reltol 1e-3 took 2 min 52 s, and with a 10 ns
+maximum step 2 min 24 s, and against reltol 1e-5 the trimmed offset moved
+by 0.0003 mV at most in this and in a slow_cold and a fast_hot sample,
+the fitted comparator threshold by up to 0.022 mV. But in a trim run at
+reltol 1e-3 and 10 ns through ``signoff sim`` (slow_cold, three samples),
+one sample ended with ``XSPICE time is behind vtime`` and ``time
+reversal ... in Icarus Shim VPI``: a rejected step went back to 2.4517 us
+after the Icarus engine of the FSM had run to 2.452 us, which it cannot
+undo. The trim keeps reltol 1e-4 and 2 ns, the settings of every trim run
+so far, none of which has shown it. CI stays over its aim of about 30 min
+on 8 cores.
