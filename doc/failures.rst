@@ -553,6 +553,6 @@ reltol 1e-3 and 10 ns through ``signoff sim`` (slow_cold, three samples),
 one sample ended with ``XSPICE time is behind vtime`` and ``time
 reversal ... in Icarus Shim VPI``: a rejected step went back to 2.4517 us
 after the Icarus engine of the FSM had run to 2.452 us, which it cannot
-undo. The trim keeps reltol 1e-4 and 2 ns, the settings of every trim run
-so far, none of which has shown it. CI stays over its aim of about 30 min
-on 8 cores.
+undo. The trim keeps reltol 1e-4 and 2 ns: none of the 72 trim run logs at
+those settings kept on this machine shows the error. CI stays over its
+aim of about 30 min on 8 cores.
