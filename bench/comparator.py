@@ -10,13 +10,13 @@ n2 moves by dN, which in its linear range is
     dN = a * code + b * vin + d0
 
 where code is the signed trial code (sign bit set for negative) and vin
-the input difference inp - inm. The bench runs two searches, the first
+the input difference inp - inm. The bench runs two searches, the second
 with a few mV of probe across the feedback-side select gate, so a, b and
 d0 follow from a least-squares fit over the decisions whose n2 step stays
 small. The step is taken from the sample before equalise falls to the
 last sample before it rises, so the release kick counts. The threshold
 is the input difference at which the comparator balances with the code of
-the regulated read after the second search, half unit included:
+the regulated read after the first search, half unit included:
 
     threshold = -(a * code_final + d0) / b
 
@@ -117,7 +117,7 @@ def decisions(data):
 
 
 def split_searches(found):
-    """Decisions in runs of consecutive clock cycles: the probed search, then the plain one."""
+    """Decisions in runs of consecutive clock cycles: the plain search, then the probed one."""
     searches = []
     for decision in found:
         if searches and decision["start"] - searches[-1][-1]["end"] < 0.5e-6:
@@ -138,10 +138,10 @@ def threshold(path, log):
     found, high = decisions(data)
     first, second = split_searches(found)
 
-    read_time = second[-1]["end"] + READ_DELAY
+    read_time = first[-1]["end"] + READ_DELAY
     index = int(np.searchsorted(data["time"], read_time))
-    if index >= len(data["time"]):
-        raise DataError("no regulated code after the second search")
+    if index >= len(data["time"]) or read_time >= second[0]["start"]:
+        raise DataError("no regulated code between the two searches")
     final_code = signed_code(data, index, high)
 
     points = [d for d in first + second if abs(d["step"]) < LINEAR_STEP]

@@ -47,10 +47,10 @@ let ramp_end_mv = 1000*(vramp - vrefh)
 let headroom = v(vin) - v(xdut.xana.n2)
 meas tran n2_headroom_v avg headroom from=7u to=7.5u
 
-* DAC line against its final level at the MSB trial (integration 1.65 to 1.75 us)
-meas tran line_msb   avg v(xdut.xana.idac) from=1.65u to=1.75u
+* DAC line against its final level at the MSB trial (integration 1.75 to 1.85 us)
+meas tran line_msb   avg v(xdut.xana.idac) from=1.75u to=1.85u
 meas tran line_final avg v(xdut.xana.idac) from=7u    to=7.5u
-meas tran imsb   avg i(vprb) from=1.65u to=1.75u
+meas tran imsb   avg i(vprb) from=1.75u to=1.85u
 meas tran ifinal avg i(vprb) from=7u to=7.5u
 let dac_line_error_mv = 1000*(line_msb - line_final)
 let dac_line_error_pct = 100*abs(imsb/ifinal - 1)

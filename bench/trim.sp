@@ -4,12 +4,12 @@
 .include trim_setup.sp
 
 .control
-tran 2n 8.7u
+tran 2n 8.9u
 let diff = v(xdut.xana.xcore.inp) - v(xdut.xana.xcore.inm)
 let stage1 = v(xdut.xana.xcore.n1) - v(xdut.xana.xcore.d1)
-meas tran offa avg diff from=8.4u to=8.7u
-meas tran n1a  avg stage1 from=8.4u to=8.7u
-meas tran vreg avg v(vout) from=8.4u to=8.7u
+meas tran offa avg diff from=5.9u to=6.2u
+meas tran n1a  avg stage1 from=5.9u to=6.2u
+meas tran vreg avg v(vout) from=5.9u to=6.2u
 let offset_after_mv  = 1000*offa
 let vout_error_mv    = 1000*(vreg - 1.8)
 let n1_d1_mv         = 1000*n1a

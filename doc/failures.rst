@@ -556,3 +556,33 @@ after the Icarus engine of the FSM had run to 2.452 us, which it cannot
 undo. The trim keeps reltol 1e-4 and 2 ns: none of the 72 trim run logs at
 those settings kept on this machine shows the error. CI stays over its
 aim of about 30 min on 8 cores.
+
+34. A cold enable at slow_cold took the wrong sign
+==================================================
+
+In the clean-clone CI run of 6c9ec8f the comparator fit of slow_cold
+sample 5 failed (threshold_gap -42.3 mV, an LSB of 70.9 mV): in the first
+search, whose enable is the first after reset, the sign decision's n2 step
+was +0.056 V, 0.25 V above the line through that search's later decisions,
+so the search ran on the negative side. The trim bench reads the second
+enable, which follows the first after 100 ns and found the right sign, so
+``offset_trimmed`` did not show it. Copied decks of the 12 slow_cold
+samples with one enable, no probe and the offset read 2.9 us after the
+release (a cold enable, as after each power-down between bursts) gave
+-0.36 to 0.39 mV for eleven samples and -2.17 mV for sample 5, against
+1.2 mV. The waveforms of that deck showed the cause: the bias lines start
+from vin, and in sample 5 the tail line was still 0.5 V above its level
+at the first eq (2.19 against 1.68 V at 0.7 us), so stage 2 was slow to
+reach its auto-zero level, and n2 was still 50 mV short and rising at
+3 V/us when the sign integration began (sample 4, for comparison, had n2
+settled 50 ns earlier). The auto-zeroed sink stored that unsettled level
+and the sign decision integrated it. Fix: the FSM's settle count is five
+cycles, not four, so the sign integration starts 100 ns later. With it
+the same cold decks give -0.36 to 0.42 mV over the 12 samples (sample 5
+-0.36 mV, its sign decision's step -0.063 V, on the line), at the cost
+of 100 ns of start-up. The trim bench now reads the regulated offset
+after the first enable, the cold one, and probes the second, so
+``offset_trimmed`` covers the case. The decks whose timings follow the
+sequence moved with the longer count: the MSB-trial window of the
+start-up bench, the function bench's load steps and the clock-stop
+bench's stop, each by 0.1 us.

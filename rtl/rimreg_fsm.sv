@@ -23,7 +23,10 @@ module rimreg_fsm (
     // Sequence constants
     // ====================================================================
 
-    localparam logic [2:0] SETTLE_LAST = 3'd3;
+    // Five settle cycles: with four, a cold enable at slow_cold left n2
+    // short of its auto-zero level when the sign integration began, and
+    // the sign decision of one mismatch sample went the wrong way.
+    localparam logic [2:0] SETTLE_LAST = 3'd4;
     localparam logic [2:0] SOFT_LAST   = 3'd5;   // six cycles: five left the ramp 11 mV off vref at slow_cold
     localparam logic [2:0] WAIT_LAST   = 3'd5;
     localparam logic [2:0] BIT_FIRST   = 3'd4;

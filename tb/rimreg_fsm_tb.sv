@@ -13,10 +13,10 @@ module rimreg_fsm_tb;
     localparam real PERIOD      = 100.0;
     localparam real DECIDE      = 20.0;
     localparam real LAUNCH      = 30.0;
-    localparam int  WAIT_EDGE   = 32;
-    localparam int  READY_EDGE  = 38;
-    localparam int  SKIP_WAIT   = 14;
-    localparam int  SKIP_READY  = 20;
+    localparam int  WAIT_EDGE   = 33;
+    localparam int  READY_EDGE  = 39;
+    localparam int  SKIP_WAIT   = 15;
+    localparam int  SKIP_READY  = 21;
     localparam real FULL_SCALE  = 31.45;
     localparam real TOLERANCE   = 0.5;
 
@@ -97,9 +97,9 @@ module rimreg_fsm_tb;
     // {cal, eq, half, soft, ready} after edge n of a search
     function automatic logic [4:0] search_controls(input int n);
         if (n <= 2)               return 5'b10000;
-        if (n <= 6)               return 5'b11000;
-        if (n <= 24)              return {1'b1, (n - 7) % 3 != 2, 3'b000};
-        if (n == 25)              return 5'b11100;
+        if (n <= 7)               return 5'b11000;
+        if (n <= 25)              return {1'b1, (n - 8) % 3 != 2, 3'b000};
+        if (n == 26)              return 5'b11100;
         if (n < WAIT_EDGE)        return 5'b00110;
         if (n < READY_EDGE)       return 5'b00100;
         return 5'b00101;
@@ -108,8 +108,8 @@ module rimreg_fsm_tb;
     // {cal, eq, half, soft, ready} after edge n of a skip enable
     function automatic logic [4:0] skip_controls(input int n, input logic half_run);
         if (n <= 2)               return 5'b10000;
-        if (n <= 6)               return 5'b11000;
-        if (n == 7)               return 5'b11100;
+        if (n <= 7)               return 5'b11000;
+        if (n == 8)               return 5'b11100;
         if (n < SKIP_WAIT)        return {2'b00, half_run, 2'b10};
         if (n < SKIP_READY)       return {2'b00, half_run, 2'b00};
         return {2'b00, half_run, 2'b01};
@@ -141,7 +141,7 @@ module rimreg_fsm_tb;
             check(seen === search_controls(n),
                   $sformatf("%s: edge %0d, cal eq half soft ready = %b, expected %b",
                             name, n, seen, search_controls(n)));
-            if (n <= 9)
+            if (n <= 10)
                 check(trim === 6'd0,
                       $sformatf("%s: edge %0d, trim = %b before the first trial",
                                 name, n, trim));
@@ -161,7 +161,7 @@ module rimreg_fsm_tb;
             check(seen === expected,
                   $sformatf("%s: edge %0d, cal eq half soft ready = %b, expected %b",
                             name, n, seen, expected));
-            if (n < 7)
+            if (n < 8)
                 check(trim === 6'd0,
                       $sformatf("%s: edge %0d, trim = %b in settle", name, n, trim));
             else
@@ -277,18 +277,18 @@ module rimreg_fsm_tb;
         // Edges count from en rising. The stored code is {1, 01010} and the
         // search in progress would find {0, 10100}. The skip enable that
         // follows each abort must apply:
-        //   edge 24 + 50 ns   last decision                  old code
-        //   edge 25 + 99 ns   1 ns before the store edge     old code
-        //   edge 26           on the store edge              old code
-        //   edge 26 + 1 ns    written, select not flipped    old code
-        //   edge 26 + 50 ns   first soft cycle               old code
-        //   edge 27 + 50 ns   after the select flip          new code
-        late_abort(24, 50.0, 1'b0, "abort in last decision");
-        late_abort(25, 99.0, 1'b0, "abort 1 ns before store edge");
-        late_abort(26,  0.0, 1'b0, "abort on store edge");
-        late_abort(26,  1.0, 1'b0, "abort 1 ns after store edge");
-        late_abort(26, 50.0, 1'b0, "abort in first soft cycle");
-        late_abort(27, 50.0, 1'b1, "abort after select flip");
+        //   edge 25 + 50 ns   last decision                  old code
+        //   edge 26 + 99 ns   1 ns before the store edge     old code
+        //   edge 27           on the store edge              old code
+        //   edge 27 + 1 ns    written, select not flipped    old code
+        //   edge 27 + 50 ns   first soft cycle               old code
+        //   edge 28 + 50 ns   after the select flip          new code
+        late_abort(25, 50.0, 1'b0, "abort in last decision");
+        late_abort(26, 99.0, 1'b0, "abort 1 ns before store edge");
+        late_abort(27,  0.0, 1'b0, "abort on store edge");
+        late_abort(27,  1.0, 1'b0, "abort 1 ns after store edge");
+        late_abort(27, 50.0, 1'b0, "abort in first soft cycle");
+        late_abort(28, 50.0, 1'b1, "abort after select flip");
 
         // Skip after reset
         @(posedge clk);

@@ -60,9 +60,9 @@ def write_case(folder, model=(0.02, 20.0, 0.005), final=-1, probe=3e-3,
     for k in range(int(round(1e-6 / STEP))):
         rows.append([time, 0, BASE, 0, 0] + [0] * 6)
         time += STEP
+    time = search(rows, time, [0, -16, -8, -4, -2, -1], 0.0, model, final) + 0.1e-6
     if searches == 2:
-        time = search(rows, time, [0, 16, 8, 4, 6, 5], probe, model, 3) + 0.1e-6
-    search(rows, time, [0, -16, -8, -4, -2, -1], 0.0, model, final)
+        search(rows, time, [0, 16, 8, 4, 6, 5], probe, model, 3)
     table = folder / "decisions.txt"
     lines = [HEADER] + [" ".join(f"{value:.9g}" for value in row) for row in rows]
     table.write_text("\n".join(lines) + "\n")
