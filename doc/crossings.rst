@@ -236,6 +236,15 @@ The start-up at ss_hot_3v0 is met with thin margins: 2.8 mV on the ready
 rows and 1.5 mV on ``ramp_end``. Extraction of the blocks outside the core
 and mismatch, neither in this run, can take them.
 
+After this run the FSM's settle count grew from four cycles to five
+(commit 2912f36, design failures, item 34), which delays every start-up
+by 100 ns. The start-up bench was rerun at ss_hot_3v0 only (``signoff sim
+crossings/rimreg_crossings.toml startup --corner ss_hot_3v0 --samples
+0``): ``startup`` 3.84 us against 4 us, ``ramp_end`` 8.54 mV, the ready
+rows at -33.2 and 33.2 mV, a peak of 1.817 V and ``dac_line_msb``
+0.71 %. The other fifteen start-up corners were not rerun, so their
+settle times in section 9 are 0.1 us short of the present circuit's.
+
 4. Level shifter
 ================
 

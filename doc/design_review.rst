@@ -223,7 +223,7 @@ in the README's table unless another run is named.
      - stage 2 rebuilt as eight input units into a cascoded mirror, with a
        fixed sink and an auto-zeroed sink, so the gain from the input to
        n2 is 80 to 93 dB at 1 mA; the driver degeneration cut to about
-       1.2 kOhm so n2 needs less range; each decision has two equalise
+       1.1 kOhm (1.08 kOhm at typical) so n2 needs less range; each decision has two equalise
        cycles (failure 21); dummies on both sides of the equalise and
        auto-zero switches (failure 24)
      - rows ``offset_trimmed``, ``stage1_gain`` and ``finite_gain`` (the
@@ -236,7 +236,7 @@ in the README's table unless another run is named.
    * - R12
      - n2 has no headroom at slow_cold and 5 mA
      - met
-     - driver and enable switch at w=40, degeneration about 1.2 kOhm,
+     - driver and enable switch at w=40, degeneration about 1.1 kOhm,
        output-stage ratio 10, cascoded stage-2 mirror
      - row ``n2_headroom`` (at least 0.5 V)
    * - R13
