@@ -69,8 +69,8 @@ The table gives the serious findings.
        cancelled (failure 24);
        translator auto-zeroed; stage-2 input at the load's density; dumped
        DAC current split between both load sources
-     - bench ``trim`` (12 samples a corner); row ``offset_trimmed`` is
-       met, rows ``finite_gain`` and ``threshold_gap`` are pending, see R11
+     - bench ``trim`` (12 samples a corner); rows ``offset_trimmed`` and
+       ``finite_gain`` are met, row ``threshold_gap`` is pending, see R11
        and R22 in section 4
    * - R6
      - Bias lines start too slowly, MSB decided on an 80 % DAC
@@ -78,8 +78,11 @@ The table gives the serious findings.
      - boost of the DAC line from en to the start of the sign decision
        (R15), DAC
        units of w=1.25 l=8 at about 80 nA, ibias with real compliance in
-       every bench
-     - row ``dac_line_msb``
+       every bench; a settle count of five cycles, so that on a cold
+       enable the tail line and n2 have settled when the sign integration
+       starts (failure 34)
+     - row ``dac_line_msb``; row ``offset_trimmed``, read after the first
+       enable from reset
    * - R7
      - No load is unstable, pass-gate pole below the crossover
      - serious
@@ -215,11 +218,13 @@ in the README's table unless another run is named.
      - The comparator balances stage 1 at n1 = d1 while regulation leaves
        n1 where stage 2 needs it, so the trimmed offset is not the one
        that regulation sees
-     - partly met: ``offset_trimmed`` met, -0.52 to 0.41 mV over the 36
-       samples on the extracted core, and ``finite_gain`` met (0.072 mV
-       at most) since gz is shielded from n2 in the layout (failure 27);
-       ``threshold_gap`` out of reach after three recorded attempts (the
-       part not seen by the comparator reaches -0.22 mV at slow_cold)
+     - partly met: ``offset_trimmed`` met, -0.46 to 0.67 mV over the 36
+       samples on the extracted core, and ``finite_gain`` met (0.0975 mV
+       at most, 0.072 mV before the plate buffer and the degeneration at
+       l=3.5 of failure 29) with gz shielded from n2 in the layout
+       (failure 27); ``threshold_gap`` out of reach after three recorded
+       attempts (the part not seen by the comparator reaches -0.18 mV at
+       slow_cold)
      - stage 2 rebuilt as eight input units into a cascoded mirror, with a
        fixed sink and an auto-zeroed sink, so the gain from the input to
        n2 is 80 to 93 dB at 1 mA; the driver degeneration cut to about
@@ -253,8 +258,10 @@ in the README's table unless another run is named.
        ``ready_error_light`` and ``ready_after_light``
    * - R15
      - The DAC boost is a one-shot set by an RC
-     - met on the extracted core: 0.42 % at worst over the three corners,
-       at most 0.78 % at each process corner at -40, 27 and 100 C
+     - met on the extracted core: 0.39 % at worst over the three corners,
+       at most 0.75 % at each process corner at -40, 27 and 100 C (the
+       crossing run, before the settle count grew by a cycle; 0.71 % at
+       ss_hot_3v0 after it)
      - a 75-unit boost diode tied to the DAC line by a latch that the
        sequence sets at en and clears where equalise first falls, at the
        start of the sign decision, whose code is common mode (failures 19,
@@ -264,10 +271,10 @@ in the README's table unless another run is named.
        temp=-40,27,100``; ``make crossings`` (rimreg crossing corners, section 9)
    * - R16
      - Margins leave nothing for extraction
-     - met on the extracted core: the Cc0 loop keeps 51.7 degrees with no
-       load and ``psrr_100k`` is 30.9 dB at fast_hot; ``psrr_dc`` keeps
-       61.6 dB at fast_hot, and the phase margin with no load is 54.6
-       degrees, just under the aim of 55
+     - met on the extracted core: the Cc0 loop keeps 50.2 degrees with no
+       load at typical and ``psrr_100k`` is 30.9 dB at fast_hot;
+       ``psrr_dc`` keeps 61.6 dB at fast_hot, and the phase margin with no
+       load is 54.0 degrees at fast_hot, just under the aim of 55
      - Cc0 as five 29.5 um MIM units, stage-2 redesign, damping network at
        n2 cut in hold and lowered to 300 kOhm (failure 25), the tail line
        at L=2.5 (failure 26); the core drawn and every row on it run on its
@@ -307,11 +314,11 @@ in the README's table unless another run is named.
      - rows ``enoff_vout``, ``enoff_supply`` and the logic bench
    * - R22
      - The offset budget once n2 is cascoded
-     - partly met: the finite-gain bound is 0.072 mV at most, but the
+     - partly met: the finite-gain bound is 0.0975 mV at most, but the
        measured gap between the regulated offset and the comparator
-       threshold reaches -0.22 mV at slow_cold, against about 0.1 mV in the
+       threshold reaches -0.18 mV at slow_cold, against about 0.1 mV in the
        budget, and is out of reach after three attempts;
-       the noise estimate is 0.73 to 1.03 mV at 3 sigma, which the budget
+       the noise estimate is 0.71 to 1.01 mV at 3 sigma, which the budget
        does not hold
      - the budget is taken from the runs: the finite-gain term is bounded
        per sample, the noise term estimated, the rest is the search
@@ -320,16 +327,17 @@ in the README's table unless another run is named.
    * - R23
      - No-load stability is set by the output pole gm_pass / C_L, not by
        the pass-gate pole
-     - met: 53.8 degrees or more with no load on the extracted core
+     - met: 54.0 degrees or more with no load on the extracted core
      - the no-load loop is held by the divider current and Cc0 units; the
        margin is measured, not budgeted
      - row ``phase_margin_noload`` on the extracted core
    * - R24
      - The clock stops during the soft start
-     - partly met: ready stays low and vout settles within 1.2 mV of
-       1.8 V, but vout passes its final value by up to 24.6 mV as the
-       ramp lands (fast_hot, 5 mA), the same overshoot as with the clock
-       running; the peak stays under the 1.85 V of ``startup_peak``
+     - partly met: ready stays low and vout settles within 2.3 mV of
+       1.8 V, but vout passes its final value by up to 18.8 mV as the
+       ramp lands (slow_cold, 0.1 mA), the landing that the running clock
+       shows as well; the peak stays under the 1.85 V of
+       ``startup_peak``; listed in ``signoff/pending``
      - the input stays on the ramp, which ends at vref; ready only comes
        from the count
      - bench ``clockstop`` (clock stopped after the third soft-start

@@ -41,30 +41,32 @@ only hand-written netlists were simulated, `RTL` for the logic bench and
 It was written by `python3 tools/results_table.py
 signoff/rimreg.toml build/signoff/rimreg/report.json signoff/rimreg_core.toml
 build/signoff/rimreg_core/report.json`. The figures come from the
-`.ci/run` made on a clean clone of commit d0ace3e, whose two sign-off runs ended SIGNOFF OPEN for rimreg (every
-failed item on the pending list, both planted faults caught) and SIGNOFF
-PASS for rimreg_core. The commit carrying this table differs from d0ace3e
-only in this README, the pending list's wording, the design review, the
-design failures and an attempt record. In the rimreg run every bench that holds the core
-simulated its extraction; the tool labels those rows `schematic` in its row
-text, and its notes list the blocks that were simulated from SPICE (all but
-the core). Rows that fail are listed in `signoff/pending` with their
-reasons; `threshold_gap` is out of reach after the three attempts that its
-row names in doc/attempts/.
+`.ci/run` made on a clean clone of commit 0ccd268, whose two sign-off runs
+ended SIGNOFF OPEN for rimreg (every failed item on the pending list, both
+planted faults caught) and SIGNOFF PASS for rimreg_core. The commit
+carrying this table differs from 0ccd268 only in this README, the pending
+list's wording and the design review. In the rimreg run every bench that
+holds the core simulated its extraction; the tool labels those rows
+`schematic` in its row text, and its notes list the blocks that were
+simulated from SPICE (all but the core). Rows that fail are listed in
+`signoff/pending` with their reasons; `threshold_gap` is out of reach
+after the three attempts that its row names in doc/attempts/. The trim
+rows read the regulated offset after the first enable from reset, a cold
+one (design failures, item 34). `finite_gain` is met by 0.0025 mV only.
 
 | Row | Worst figure, where (limit) | Margin | Status | Netlist |
 |---|---|---|---|---|
-| function_typical | 10.473 mV at typical (at least -20, at most 20) | 9.527 mV | pass | extracted core |
-| function | 14.003 mV at slow_cold (at least -20, at most 20) | 5.997 mV | pass | extracted core |
-| offset_trimmed | -0.5158586 mV at typical sample 10 (at least -1.2, at most 1.2) | 0.6841 mV | pass | extracted core |
-| output_accuracy | 3.884 mV at fast_hot sample 8 (at least -20, at most 20) | 16.12 mV | pass | extracted core |
-| trim_span | 20.186 mV at fast_hot (at least 20) | 0.186 mV | pass | extracted core |
-| phase_margin | 73.3252 deg at fast_hot iload=0.0001 (at least 50) | 23.33 deg | pass | extracted core |
-| undershoot | 69.074 mV at fast_hot (at most 250) | 180.9 mV | pass | extracted core |
-| startup | 3.49548 us at slow_cold (at most 4) | 0.5045 us | pass | extracted core |
-| psrr_dc | 61.61406 dB at fast_hot (at least 55) | 6.614 dB | pass | extracted core |
-| psrr_100k | 30.88974 dB at fast_hot (at least 25) | 5.89 dB | pass | extracted core |
-| quiescent | 77.56152 uA at typical (at most 80) | 2.438 uA | pass | extracted core |
+| function_typical | 8.7 mV at typical (at least -20, at most 20) | 11.3 mV | pass | extracted core |
+| function | 15.041 mV at slow_cold (at least -20, at most 20) | 4.959 mV | pass | extracted core |
+| offset_trimmed | 0.6708948 mV at fast_hot sample 12 (at least -1.2, at most 1.2) | 0.5291 mV | pass | extracted core |
+| output_accuracy | -2.642 mV at slow_cold sample 5 (at least -20, at most 20) | 17.36 mV | pass | extracted core |
+| trim_span | 26.21054 mV at typical (at least 20) | 6.211 mV | pass | extracted core |
+| phase_margin | 73.4082 deg at fast_hot iload=0.0001 (at least 50) | 23.41 deg | pass | extracted core |
+| undershoot | 67.622 mV at fast_hot (at most 250) | 182.4 mV | pass | extracted core |
+| startup | 3.59548 us at slow_cold (at most 4) | 0.4045 us | pass | extracted core |
+| psrr_dc | 61.59456 dB at fast_hot (at least 55) | 6.595 dB | pass | extracted core |
+| psrr_100k | 30.87956 dB at fast_hot (at least 25) | 5.88 dB | pass | extracted core |
+| quiescent | 77.0757 uA at typical (at most 80) | 2.924 uA | pass | extracted core |
 | model_agreement | there is no [[bench]] named model yet |  | fail | not built |
 | trim_record | there is no [[bench]] named model yet |  | fail | not built |
 | logic_bench | 0 at typical (at most 0) | 0 | pass | RTL |
@@ -72,32 +74,32 @@ row names in doc/attempts/.
 | flow_violations | there is no [[bench]] named flow yet |  | fail | not built |
 | flow_setup | there is no [[bench]] named flow yet |  | fail | not built |
 | flow_hold | there is no [[bench]] named flow yet |  | fail | not built |
-| release_peak | 1.817222 V at slow_cold (at most 1.85) | 0.03278 V | pass | extracted core |
-| startup_peak | 1.831413 V at slow_cold (at most 1.85) | 0.01859 V | pass | extracted core |
-| release_hot_peak | 1.816206 V at fast_hot iload=0 (at most 1.85) | 0.03379 V | pass | extracted core |
-| release_hot_settled | 0.784 mV at fast_hot iload=0 (at least -20, at most 20) | 19.22 mV | pass | extracted core |
-| enoff_vout | -2.584 mV at fast_hot clock_stops=0 (at most 10) | 12.58 mV | pass | extracted core |
-| enoff_supply | 0.3444343 uA at fast_hot clock_stops=1 (at most 1) | 0.6556 uA | pass | extracted core |
-| gap_peak | 1.813946 V at slow_cold (at most 1.85) | 0.03605 V | pass | extracted core |
-| gap_output | 0.808 mV at typical (at least -20, at most 20) | 19.19 mV | pass | extracted core |
-| phase_margin_noload | 54.517 deg at fast_hot iload=0 (at least 45) | 9.517 deg | pass | extracted core |
-| miller_cc1_margin | 71.546 deg at fast_hot iload=0.005 (at least 45) | 26.55 deg | pass | extracted core |
-| miller_cc0_margin | 51.3347 deg at typical iload=0 (at least 45) | 6.335 deg | pass | extracted core |
-| dac_line_msb | 0.491001 % at slow_cold (at most 1) | 0.509 % | pass | extracted core |
-| trim_reltol | 8.1e-06 mV at typical (at most 0.02) | 0.01999 mV | pass | extracted core |
-| n2_headroom | 0.7544615 V at slow_cold (at least 0.5) | 0.2545 V | pass | extracted core |
-| ramp_end | 6.386 mV at slow_cold (at least -10, at most 10) | 3.614 mV | pass | extracted core |
-| ready_error_5ma | 29.945 mV at typical (at least -36, at most 36) | 6.055 mV | pass | extracted core |
-| ready_after_5ma | 32.18381 mV at slow_cold (at most 36) | 3.816 mV | pass | extracted core |
-| ready_error_light | 5.078 mV at typical (at least -36, at most 36) | 30.92 mV | pass | extracted core |
-| ready_after_light | 5.078012 mV at typical (at most 36) | 30.92 mV | pass | extracted core |
-| stage1_gain | 41.89514 dB at slow_cold (at least 38) | 3.895 dB | pass | extracted core |
-| finite_gain | 0.07246358 mV at fast_hot sample 5 (at most 0.1) | 0.02754 mV | pass | extracted core |
-| threshold_gap | -0.221703 mV at slow_cold sample 10 (at least -0.1, at most 0.1) | -0.1217 mV | fail | extracted core |
-| clockstop_peak | 1.832532 V at fast_hot iload=0.005 (at most 1.85) | 0.01747 V | pass | extracted core |
+| release_peak | 1.818361 V at slow_cold (at most 1.85) | 0.03164 V | pass | extracted core |
+| startup_peak | 1.814624 V at slow_cold (at most 1.85) | 0.03538 V | pass | extracted core |
+| release_hot_peak | 1.815434 V at fast_hot iload=0 (at most 1.85) | 0.03457 V | pass | extracted core |
+| release_hot_settled | 0.737 mV at fast_hot iload=0 (at least -20, at most 20) | 19.26 mV | pass | extracted core |
+| enoff_vout | 0.468 mV at fast_hot clock_stops=0 (at most 10) | 9.532 mV | pass | extracted core |
+| enoff_supply | 0.3431895 uA at fast_hot clock_stops=1 (at most 1) | 0.6568 uA | pass | extracted core |
+| gap_peak | 1.810433 V at slow_cold (at most 1.85) | 0.03957 V | pass | extracted core |
+| gap_output | 0.677 mV at typical (at least -20, at most 20) | 19.32 mV | pass | extracted core |
+| phase_margin_noload | 54.0426 deg at fast_hot iload=0 (at least 45) | 9.043 deg | pass | extracted core |
+| miller_cc1_margin | 66.2097 deg at fast_hot iload=0.005 (at least 45) | 21.21 deg | pass | extracted core |
+| miller_cc0_margin | 50.1626 deg at typical iload=0 (at least 45) | 5.163 deg | pass | extracted core |
+| dac_line_msb | 0.3893614 % at slow_cold (at most 1) | 0.6106 % | pass | extracted core |
+| trim_reltol | 1.01e-05 mV at typical (at most 0.02) | 0.01999 mV | pass | extracted core |
+| n2_headroom | 1.010741 V at slow_cold (at least 0.5) | 0.5107 V | pass | extracted core |
+| ramp_end | 5.326 mV at slow_cold (at least -10, at most 10) | 4.674 mV | pass | extracted core |
+| ready_error_5ma | 12.378 mV at slow_cold (at least -36, at most 36) | 23.62 mV | pass | extracted core |
+| ready_after_5ma | 15.52658 mV at slow_cold (at most 36) | 20.47 mV | pass | extracted core |
+| ready_error_light | 4.908 mV at typical (at least -36, at most 36) | 31.09 mV | pass | extracted core |
+| ready_after_light | 4.907847 mV at typical (at most 36) | 31.09 mV | pass | extracted core |
+| stage1_gain | 41.89037 dB at slow_cold (at least 38) | 3.89 dB | pass | extracted core |
+| finite_gain | 0.09751229 mV at fast_hot sample 4 (at most 0.1) | 0.002488 mV | pass | extracted core |
+| threshold_gap | -0.18426 mV at slow_cold sample 12 (at least -0.1, at most 0.1) | -0.08426 mV | fail | extracted core |
+| clockstop_peak | 1.819188 V at slow_cold iload=0.0001 (at most 1.85) | 0.03081 V | pass | extracted core |
 | clockstop_ready | 0 at typical iload=0.0001 (at most 0) | 0 | pass | extracted core |
 | clockstop_soft | 0 at typical iload=0.0001 (at most 0) | 0 | pass | extracted core |
-| clockstop_output | 2.479 mV at fast_hot iload=0.0001 (at least -20, at most 20) | 17.52 mV | pass | extracted core |
+| clockstop_output | 2.272 mV at fast_hot iload=0.0001 (at least -20, at most 20) | 17.73 mV | pass | extracted core |
 | shifter_delay | 3.439044 ns at slow_cold (at most 5) | 1.561 ns | pass | schematic |
 | shifter_leakage | 0.1704246 nA at fast_hot (at most 0.3) | 0.1296 nA | pass | schematic |
 | shifter_leakage_nologic | 0.1198555 nA at fast_hot (at most 0.3) | 0.1801 nA | pass | schematic |
@@ -114,7 +116,7 @@ row names in doc/attempts/.
 | control_leakage | 0.716595 nA at fast_hot (at most 3) | 2.283 nA | pass | schematic |
 | nologic_vout | 0.0310484 mV at fast_hot (at most 50) | 49.97 mV | pass | extracted core |
 | nologic_controls | 0 at typical (at most 0) | 0 | pass | extracted core |
-| nologic_supply | 5.308485 nA at fast_hot (at most 1000) | 994.7 nA | pass | extracted core |
+| nologic_supply | 5.37511 nA at fast_hot (at most 1000) | 994.6 nA | pass | extracted core |
 | softstart_error | 0.756 mV at fast_hot (at least -10, at most 10) | 9.244 mV | pass | schematic |
 | softstart_error_temp | 1.668 mV at slow_cold temp=100 (at least -10, at most 10) | 8.332 mV | pass | schematic |
 | softstart_mismatch | 5.382 mV at fast_hot sample 7 (at least -10, at most 10) | 4.618 mV | pass | schematic |
@@ -124,7 +126,7 @@ row names in doc/attempts/.
 | softstart_on | 2.922486 uA at slow_cold (at least 2, at most 4) | 0.9225 uA | pass | schematic |
 | softstart_off | 1.692238 nA at slow_cold temp=100 (at most 3) | 1.308 nA | pass | schematic |
 | softstart_hold | 0.02195306 mV at typical (at most 3) | 2.978 mV | pass | schematic |
-| core_span | 20.564 mV at fast_hot (at least 20) | 0.564 mV | pass | extracted core |
+| core_span | 26.21054 mV at typical (at least 20) | 6.211 mV | pass | extracted core |
 
 ## 2. Set-up
 
@@ -164,17 +166,18 @@ The table lists the folders.
 
 ## 4. CPU time
 
-The `.ci/run` on a clean clone of commit d0ace3e took 42.7 min of wall
-time and 296 min of CPU on 8 cores (a low-priority crossing run shared the
-machine for most of it). Each trim run of the extracted regulator (8.7 us
-at reltol 1e-4, two searches) took about 5 min with eight in parallel, so
-the 36 of them take about 23 min of the wall time. Two bench changes cut
-the time from the 63 min of the run before: the clock reaches the
-regulator through its source resistance in place of a kit buffer, whose
-own switching cost 40 % of the trim run's time points, and the
-vlogic-down shifters have a bench of their own at a 1 ns step. The run is
-still over the aim of about 30 min on 8 cores, and on 2 cores the CPU time
-above comes to about 150 min, over the aim of well under 120 min. The trim
-runs cannot be shortened by reading the offset earlier, because the
-regulated offset still settles with a time constant near 0.3 us at
-slow_cold when it is read.
+The `.ci/run` on a clean clone of commit 0ccd268 took 38.7 min of wall
+time and about 292 min of CPU on 8 cores, with no other run on the
+machine. The 36 trim runs of the extracted regulator (8.9 us at reltol
+1e-4, two searches) took 184 of those minutes, about 5 min each with
+eight in parallel. The run before it, on 6c9ec8f, took 46.5 min for
+about 340 CPU minutes with the same trim runs, so the wall time moves by
+some minutes from run to run on this machine. The run is over the aim of
+about 30 min on 8 cores, and on 2 cores its CPU time comes to about 146
+min, over the aim of well under 120 min. The trim runs cannot be
+shortened by reading the offset earlier, because the regulated offset
+still settles with a time constant near 0.3 us at slow_cold when it is
+read. Looser tolerances would save up to 42 % of a trim run, but they let
+the analog step go back past the FSM's Icarus time (design failures, item
+33), so the trim keeps its settings. The span benches now find their
+balance by bisection, in 28 s in place of 87 s.
