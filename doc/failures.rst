@@ -466,6 +466,8 @@ crossings`` gives at ss_hot_3v0 3.74 us, ``ramp_end`` 8.54 mV, the ready
 rows at -33.2 and 33.2 mV and a peak of 1.817 V, and meets every start-up
 row at the sixteen crossing corners (rimreg crossing corners, sections 3
 and 9). The margins at ss_hot_3v0 stay thin, 2.8 mV on the ready rows.
+Since the settle count grew by a cycle (item 34) the case settles in
+3.84 us, with its other rows as before.
 
 30. The translator leans at the crossings
 =========================================
