@@ -45,7 +45,7 @@ build/signoff/rimreg_core/report.json`. The figures come from the
 ended SIGNOFF OPEN for rimreg (every failed item on the pending list, both
 planted faults caught) and SIGNOFF PASS for rimreg_core. The commit
 carrying this table differs from 0ccd268 only in this README, the pending
-list's wording and the design review. In the rimreg run every bench that
+list's wording, the design review and the design failures. In the rimreg run every bench that
 holds the core simulated its extraction; the tool labels those rows
 `schematic` in its row text, and its notes list the blocks that were
 simulated from SPICE (all but the core). Rows that fail are listed in
