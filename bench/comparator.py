@@ -140,7 +140,10 @@ def threshold(path, log):
 
     read_time = first[-1]["end"] + READ_DELAY
     index = int(np.searchsorted(data["time"], read_time))
-    if index >= len(data["time"]) or read_time >= second[0]["start"]:
+    # In regulation the half unit is steered; in the next enable's settle
+    # count it is not, so a low half unit means the read missed regulation.
+    if (index >= len(data["time"]) or read_time >= second[0]["start"]
+            or data["halfunit"][index] <= high):
         raise DataError("no regulated code between the two searches")
     final_code = signed_code(data, index, high)
 

@@ -7,9 +7,10 @@
 * read from 5.9 to 6.2 us, 3 us after its release: the slowest tail seen,
 * a slow_cold sample, falls with a time constant near 0.3 us. An earlier
 * bench read a second enable 100 ns after the first, which hid a wrong
-* sign decision of a cold enable (design failures, item 34). en then
-* falls for 100 ns, and the second enable searches with 1 uA fed into the
-* feedback-side input, a few mV across its select gate, from 6.2 us on.
+* sign decision of a cold enable (design failures, item 34). en falls at
+* 6.2 us for 100 ns, while 1 uA starts to flow into the feedback-side
+* input, a few mV across its select gate, and the second enable searches
+* with that probe.
 * The two sets of decisions give the comparator's gain to the code and to
 * the input, so bench/comparator.py states in mV its threshold at the
 * trimmed code and the untrimmed offset it saw at code zero.

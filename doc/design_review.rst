@@ -220,8 +220,8 @@ in the README's table unless another run is named.
        that regulation sees
      - partly met: ``offset_trimmed`` met, -0.46 to 0.67 mV over the 36
        samples on the extracted core, and ``finite_gain`` met (0.0975 mV
-       at most, 0.072 mV before the plate buffer and the degeneration at
-       l=3.5 of failure 29) with gz shielded from n2 in the layout
+       at most, 0.072 mV in the run of d0ace3e, before the plate buffer
+       and the degeneration at l=3.5 of failure 29) with gz shielded from n2 in the layout
        (failure 27); ``threshold_gap`` out of reach after three recorded
        attempts (the part not seen by the comparator reaches -0.18 mV at
        slow_cold)
@@ -260,8 +260,8 @@ in the README's table unless another run is named.
      - The DAC boost is a one-shot set by an RC
      - met on the extracted core: 0.39 % at worst over the three corners,
        at most 0.75 % at each process corner at -40, 27 and 100 C (the
-       crossing run, before the settle count grew by a cycle; 0.71 % at
-       ss_hot_3v0 after it)
+       crossing run of f53623e, before the settle count grew by a cycle;
+       0.71 % at ss_hot_3v0 after it, on 2912f36)
      - a 75-unit boost diode tied to the DAC line by a latch that the
        sequence sets at en and clears where equalise first falls, at the
        start of the sign decision, whose code is common mode (failures 19,

@@ -467,7 +467,8 @@ rows at -33.2 and 33.2 mV and a peak of 1.817 V, and meets every start-up
 row at the sixteen crossing corners (rimreg crossing corners, sections 3
 and 9). The margins at ss_hot_3v0 stay thin, 2.8 mV on the ready rows.
 Since the settle count grew by a cycle (item 34) the case settles in
-3.84 us, with its other rows as before.
+3.84 us, with its other rows as before (the same bench at ss_hot_3v0 only,
+on the circuit of commit 2912f36).
 
 30. The translator leans at the crossings
 =========================================
@@ -526,7 +527,8 @@ balance moved. A fresh operating point at each point of a bisection, from
 the same nodeset, fell on the same level. The figures so read were low and
 lopsided: 24.4 mV at slow_cold (24.44 one way, 25.68 the other) and 20.19
 mV at fast_hot, in the clean-clone run of d0ace3e, and 14.7 mV at
-slow_cold with the plate buffer of item 29. Fix: a bench source holds
+slow_cold with the plate buffer of item 29, in the CI rehearsal of
+be59b65. Fix: a bench source holds
 ``ended`` high, the state that the sequence leaves after the first fall of
 eq, and the balance is found by bisection on fresh operating points. On
 the circuit of d0ace3e the span is then 27.9 mV at slow_cold (27.93 and
@@ -538,7 +540,8 @@ core), and each run takes 28 s in place of 87 s.
 33. Faster trim tolerances made the FSM's simulator step back in time
 =====================================================================
 
-The 36 trim runs are about 160 of the 296 CPU minutes of a CI run. On a
+The 36 trim runs were about 160 of the 296 CPU minutes of the clean-clone
+CI run of d0ace3e. On a
 copied deck of a typical sample (commit d0ace3e), 4 min 7 s at reltol 1e-4
 and a 2 ns maximum step, ngspice spent 168 of 236 s loading the devices,
 over 10732 accepted and 2077 rejected time points. Settings that left the
@@ -548,9 +551,11 @@ iterations but by the events of the FSM and its bridges. The Gear method
 took 5 min 37 s. Device bypass took as long and moved the offset by
 0.013 mV. Stopping the clock after the second search saved 2 %. Looser
 tolerances did save time: reltol 1e-3 took 2 min 52 s, and with a 10 ns
-maximum step 2 min 24 s, and against reltol 1e-5 the trimmed offset moved
-by 0.0003 mV at most in this and in a slow_cold and a fast_hot sample,
-the fitted comparator threshold by up to 0.022 mV. But in a trim run at
+maximum step 2 min 24 s. Against reltol 1e-4 and 2 ns the trimmed offset
+moved by 0.0002 mV at most, in this and in a slow_cold and a fast_hot
+sample of the same run, and the fitted comparator threshold by up to
+0.022 mV; against reltol 1e-5 (typical only) the offset moved by 0.0001
+mV. But in a trim run at
 reltol 1e-3 and 10 ns through ``signoff sim`` (slow_cold, three samples),
 one sample ended with ``XSPICE time is behind vtime`` and ``time
 reversal ... in Icarus Shim VPI``: a rejected step went back to 2.4517 us
@@ -569,8 +574,9 @@ was +0.056 V, 0.25 V above the line through that search's later decisions,
 so the search ran on the negative side. The trim bench reads the second
 enable, which follows the first after 100 ns and found the right sign, so
 ``offset_trimmed`` did not show it. Copied decks of the 12 slow_cold
-samples with one enable, no probe and the offset read 2.9 us after the
-release (a cold enable, as after each power-down between bursts) gave
+samples of that run, with one enable, no probe and the offset read from
+5.6 to 5.9 us, 2.75 us after the release (a cold enable, as after each
+power-down between bursts), gave
 -0.36 to 0.39 mV for eleven samples and -2.17 mV for sample 5, against
 1.2 mV. The waveforms of that deck showed the cause: the bias lines start
 from vin, and in sample 5 the tail line was still 0.5 V above its level

@@ -30,8 +30,8 @@ def code_bits(code):
     return [sign] + [(magnitude >> k) & 1 for k in range(4, -1, -1)]
 
 
-def search(rows, start, codes, vin, model, final):
-    """Settle, one decision a code, then release and 2 us of regulation."""
+def search(rows, start, codes, vin, model, final, regulation=2e-6):
+    """Settle, one decision a code, then release and some regulation."""
     a, b, d0 = model
     time = start
 
@@ -49,18 +49,19 @@ def search(rows, start, codes, vin, model, final):
         hold(2 * CYCLE, 1, BASE, code, 0)
         hold(CYCLE, 0, lambda x, s=step: BASE + s * x, code, 0)
     hold(CYCLE, 1, BASE, final, 1)
-    hold(2e-6, 0, BASE, final, 1)
+    hold(regulation, 0, BASE, final, 1)
     return time
 
 
 def write_case(folder, model=(0.02, 20.0, 0.005), final=-1, probe=3e-3,
-               offset_mv=1.0, searches=2):
+               offset_mv=1.0, searches=2, regulation=2e-6):
     rows = []
     time = 0.0
     for k in range(int(round(1e-6 / STEP))):
         rows.append([time, 0, BASE, 0, 0] + [0] * 6)
         time += STEP
-    time = search(rows, time, [0, -16, -8, -4, -2, -1], 0.0, model, final) + 0.1e-6
+    time = search(rows, time, [0, -16, -8, -4, -2, -1], 0.0, model, final,
+                  regulation) + 0.1e-6
     if searches == 2:
         search(rows, time, [0, 16, 8, 4, 6, 5], probe, model, 3)
     table = folder / "decisions.txt"
@@ -125,6 +126,14 @@ def test_one_search_fails(tmp_path):
     result = run_tool(*write_case(tmp_path, searches=1))
     assert result.returncode != 0
     assert "searches" in result.stderr
+
+
+def test_no_regulated_read_between_searches_fails(tmp_path):
+    # 0.2 us of regulation: the code read 0.5 us after the last decision
+    # falls in the second enable's settle count.
+    result = run_tool(*write_case(tmp_path, regulation=0.2e-6))
+    assert result.returncode != 0
+    assert "between the two searches" in result.stderr
 
 
 def test_no_probe_fails(tmp_path):
