@@ -221,18 +221,18 @@ in the README's table unless another run is named.
      - partly met: ``offset_trimmed`` met, -0.46 to 0.67 mV over the 36
        samples on the extracted core, and ``finite_gain`` met (0.0975 mV
        at most, 0.072 mV in the run of d0ace3e, before the plate buffer
-       and the degeneration at l=3.5 of failure 29) with gz shielded from n2 in the layout
-       (failure 27); ``threshold_gap`` out of reach after three recorded
-       attempts (the part not seen by the comparator reaches -0.18 mV at
-       slow_cold)
+       and the degeneration at l=3.5 of failure 29) with gz shielded from
+       n2 in the layout (failure 27); ``threshold_gap`` out of reach
+       after three recorded attempts (the part not seen by the comparator
+       reaches -0.18 mV at slow_cold)
      - stage 2 rebuilt as eight input units into a cascoded mirror, with a
        fixed sink and an auto-zeroed sink, so the gain from the input to
        n2 is 80 to 93 dB at 1 mA; the driver degeneration cut to about
-       1.1 kOhm (1.08 kOhm at typical) so n2 needs less range; each decision has two equalise
-       cycles (failure 21); dummies on both sides of the equalise and
+       1.1 kOhm (1.08 kOhm at typical) so n2 needs less range; each
+       decision has two equalise cycles (failure 21); dummies on both sides of the equalise and
        auto-zero switches (failure 24)
      - rows ``offset_trimmed``, ``stage1_gain`` and ``finite_gain`` (the
-       bound |n1 - d1| / 80 on the difference between the regulated and the
+       bound ``|n1 - d1| / 80`` on the difference between the regulated and the
        comparator's offset, each sample); the loop bench prints the DC gain
        from the input to n1 - d1 and to n2 (``input_to_n2_gain``). The
        trim bench prints each sample's comparator threshold, its offset
@@ -271,10 +271,11 @@ in the README's table unless another run is named.
        temp=-40,27,100``; ``make crossings`` (rimreg crossing corners, section 9)
    * - R16
      - Margins leave nothing for extraction
-     - met on the extracted core: the Cc0 loop keeps 50.2 degrees with no
-       load at typical and ``psrr_100k`` is 30.9 dB at fast_hot;
-       ``psrr_dc`` keeps 61.6 dB at fast_hot, and the phase margin with no
-       load is 54.0 degrees at fast_hot, just under the aim of 55
+     - rows met on the extracted core, aim partly met: the Cc0 loop keeps
+       50.2 degrees with no load at typical, under the aim of 55, and
+       ``psrr_100k`` is 30.9 dB at fast_hot; ``psrr_dc`` keeps 61.6 dB at
+       fast_hot, above the aim of 60, and the phase margin with no load is
+       54.0 degrees at fast_hot, just under the aim of 55
      - Cc0 as five 29.5 um MIM units, stage-2 redesign, damping network at
        n2 cut in hold and lowered to 300 kOhm (failure 25), the tail line
        at L=2.5 (failure 26); the core drawn and every row on it run on its
