@@ -41,11 +41,11 @@ only hand-written netlists were simulated, `RTL` for the logic bench and
 It was written by `python3 tools/results_table.py
 signoff/rimreg.toml build/signoff/rimreg/report.json signoff/rimreg_core.toml
 build/signoff/rimreg_core/report.json`. The figures come from the
-`.ci/run` made on a clean clone of commit 0ccd268, whose two sign-off runs
+`.ci/run` made on a clean clone of commit d9d008f, whose two sign-off runs
 ended SIGNOFF OPEN for rimreg (every failed item on the pending list, both
 planted faults caught) and SIGNOFF PASS for rimreg_core. The commit
-carrying this table differs from 0ccd268 only in this README, the pending
-list's wording, the design review and the design failures. In the rimreg run every bench that
+carrying this table differs from d9d008f only in this README and the
+design review. The run of 0ccd268 before it gave the same table. In the rimreg run every bench that
 holds the core simulated its extraction; the tool labels those rows
 `schematic` in its row text, and its notes list the blocks that were
 simulated from SPICE (all but the core). Rows that fail are listed in
@@ -166,14 +166,15 @@ The table lists the folders.
 
 ## 4. CPU time
 
-The `.ci/run` on a clean clone of commit 0ccd268 took 38.7 min of wall
-time and about 292 min of CPU on 8 cores, with no other run on the
+The `.ci/run` on a clean clone of commit d9d008f took 38.9 min of wall
+time and about 298 min of CPU on 8 cores, with no other run on the
 machine. The 36 trim runs of the extracted regulator (8.9 us at reltol
-1e-4, two searches) took 184 of those minutes, about 5 min each with
-eight in parallel. The run before it, on 6c9ec8f, took 46.5 min for
+1e-4, two searches) took 188 of those minutes, about 5 min each with
+eight in parallel. The run of 0ccd268 took 38.7 min; the run of 6c9ec8f
+took 46.5 min for
 about 340 CPU minutes with the same trim runs, so the wall time moves by
 some minutes from run to run on this machine. The run is over the aim of
-about 30 min on 8 cores, and on 2 cores its CPU time comes to about 146
+about 30 min on 8 cores, and on 2 cores its CPU time comes to about 149
 min, over the aim of well under 120 min. The trim runs cannot be
 shortened by reading the offset earlier, because the regulated offset
 still settles with a time constant near 0.3 us at slow_cold when it is
