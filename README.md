@@ -170,10 +170,9 @@ The `.ci/run` on a clean clone of commit d9d008f took 38.9 min of wall
 time and about 298 min of CPU on 8 cores, with no other run on the
 machine. The 36 trim runs of the extracted regulator (8.9 us at reltol
 1e-4, two searches) took 188 of those minutes, about 5 min each with
-eight in parallel. The run of 0ccd268 took 38.7 min; the run of 6c9ec8f
-took 46.5 min for
-about 340 CPU minutes with the same trim runs, so the wall time moves by
-some minutes from run to run on this machine. The run is over the aim of
+eight in parallel. The run of 0ccd268 took 38.7 min, and the run of
+6c9ec8f 46.5 min for about 340 CPU minutes with trim runs 0.2 us shorter,
+so the wall time moves by some minutes from run to run on this machine. The run is over the aim of
 about 30 min on 8 cores, and on 2 cores its CPU time comes to about 149
 min, over the aim of well under 120 min. The trim runs cannot be
 shortened by reading the offset earlier, because the regulated offset
