@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIG := signoff/rimreg.toml
 
 .PHONY: all rtl sim check logic test signoff pending clean layout layout-png \
-        crossings crossings-blocks crossings-startup
+        crossings crossings-blocks crossings-startup plots plots-trim flow
 
 all: rtl
 
@@ -32,6 +32,10 @@ build/layout/rimreg_core.gds: layout/rimreg_core.tcl
 
 layout-png: layout
 	$(PYTHON_EXE) layout/render_png.py build/layout/rimreg_core.gds doc/rimreg_core_layout.png
+
+# ---- calibration FSM through the stock ORFS flow ----
+flow:
+	bash flow/run.sh
 
 # ---- whole regulator at typical ----
 sim: rtl
@@ -84,6 +88,33 @@ crossings-blocks: rtl layout
 crossings-startup: rtl layout
 	mkdir -p $(CROSSINGS_OUT)
 	$(call CROSSING_SIM,$(CROSSING_CONFIG),startup,$(STARTUP_CORNERS))
+
+# ---- datasheet plots in doc/plots, outside CI ----
+# Both targets need matplotlib (python3 -m pip install matplotlib). On 2
+# cores, plots makes the short benches' curves in about 5 minutes, and
+# plots-trim the offsets of the 36 mismatch runs of bench trim in about 46.
+PLOTS_OUT    ?= build/plots
+PLOT_CORNERS := typical,slow_cold,fast_hot
+PLOT_LOADS   := iload=1e-4,5e-3
+
+# signoff exits non-zero when a row misses its limit, which does not spoil
+# a curve. tools/plots.py judges the runs instead, and refuses a run that
+# signoff took no figures from and a waveform that is missing or garbled.
+PLOT_SIM = signoff sim $(CONFIG) $(1) --corner $(PLOT_CORNERS) $(2) -j 2 --out $(PLOTS_OUT)/$(1) \
+           > $(PLOTS_OUT)/$(1).txt 2>&1; tail -n 20 $(PLOTS_OUT)/$(1).txt
+
+plots: rtl layout layout-png
+	mkdir -p $(PLOTS_OUT)
+	$(call PLOT_SIM,loadstep,--samples 0)
+	$(call PLOT_SIM,startup,--samples 0)
+	$(call PLOT_SIM,loop,--samples 0 --at $(PLOT_LOADS))
+	$(call PLOT_SIM,psrr,--samples 0)
+	$(PYTHON) tools/plots.py $(PLOTS_OUT) doc/plots loadstep startup loop psrr
+
+plots-trim: rtl layout
+	mkdir -p $(PLOTS_OUT)
+	$(call PLOT_SIM,trim,--samples 12)
+	$(PYTHON) tools/plots.py $(PLOTS_OUT) doc/plots trim
 
 clean:
 	rm -rf build
