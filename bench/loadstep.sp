@@ -17,4 +17,6 @@ let undershoot_mv = 1000*(vbefore - vlow)
 let overshoot_mv  = 1000*(vhigh - vmid)
 let load_regulation_mv = 1000*(vmid - vbefore)
 print undershoot_mv overshoot_mv load_regulation_mv
+set wr_singlescale wr_vecnames
+wrdata loadstep.txt v(vout)
 .endc

@@ -17,4 +17,6 @@ let psrr_dc_db   = -gain_dc
 let psrr_100k_db = -gain_100k
 let psrr_1meg_db = -gain_1meg
 print psrr_dc_db psrr_100k_db psrr_1meg_db
+set wr_singlescale wr_vecnames
+wrdata psrr.txt v(vout)
 .endc

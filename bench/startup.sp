@@ -55,4 +55,6 @@ meas tran ifinal avg i(vprb) from=7u to=7.5u
 let dac_line_error_mv = 1000*(line_msb - line_final)
 let dac_line_error_pct = 100*abs(imsb/ifinal - 1)
 print settle_us vout_peak_v ready_us vout_ready_error_mv vout_after_ready_mv ramp_end_mv n2_headroom_v dac_line_error_mv dac_line_error_pct
+set wr_singlescale wr_vecnames
+wrdata startup.txt v(vout) v(ready)
 .endc
