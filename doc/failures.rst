@@ -594,3 +594,29 @@ after the first enable, the cold one, and probes the second, so
 sequence moved with the longer count: the MSB-trial window of the
 start-up bench, the function bench's load steps and the clock-stop
 bench's stop, each by 0.1 us.
+
+35. The model's offset entered where its fit had no hold
+=========================================================
+
+The first model put the input offset on the vref-side gate. Its stage 1
+is fitted from held-node runs in which the vref side is never driven (vref
+is an AC ground there), so the transconductance of that side (gm_u) came
+out of the fit only through the tail node, at 6.3 uS against 21.3 uS on
+the fb side. The model's comparator then turned 3 nA per mV of offset in
+place of about 21, and no trial code crossed zero within the record's
+offset range (bench ``model``, typical, first run). Fix: the offset is
+added to the fb-side input, the input that the held-node runs drive, which
+gives the same differential and a comparator current of 21 nA per mV.
+
+36. A plain EKV fit missed the pass stage's transconductance
+============================================================
+
+The driver, diode and pass device were first fitted with the EKV current
+alone. The driver's current was off by up to 65 % at the top of its range
+and 30 % at 100 uA, and the composite transconductance from n2 to the
+output came out 13 % low at 1 mA and 4 % high at 5 mA (typical). A
+mobility term, current over 1 + theta q, brings each device within 5 % to
+30 % in log current over the fitted range and the composite within 7 % at
+0.1 mA and 3 % at 1 and 5 mA. In the same change the output conductance
+was found read against a reversed voltage axis, which left it near zero;
+it is 0.17 per volt at typical once read in order.

@@ -130,10 +130,12 @@ one (design failures, item 34). `finite_gain` is met by 0.0025 mV only.
 
 ## 2. Set-up
 
-The project needs these tools on the path: ngspice 45 with XSPICE, KLU and
-the Icarus cosimulation library, Icarus Verilog, Yosys, Magic, Python 3
-with numpy and pytest, and `signoff`, the project's sign-off command. The
-kit is sky130A under `$PDK_ROOT`.
+The project needs these tools on the path: ngspice 45 with XSPICE, KLU,
+OSDI and the Icarus cosimulation library, Icarus Verilog, Yosys, Magic,
+OpenVAF, OpenROAD with KLayout, Python 3 with numpy, scipy, matplotlib and
+pytest, and `signoff`, the project's sign-off command. The kit is sky130A
+under `$PDK_ROOT`, and the stock OpenROAD flow scripts are under
+`$FLOW_HOME`. `.ci/run` installs the Python packages from PyPI.
 
 ```
 make sim         # the whole regulator, calibration included, at typical
@@ -141,6 +143,9 @@ make check       # FSM benches and the Python tests
 make layout      # the core's GDS, build/layout/rimreg_core.gds
 make layout-png  # doc/rimreg_core_layout.png from that GDS
 make crossings   # each block's shortest bench at the crossing corners, outside CI
+make plots       # the datasheet's curves in doc/plots/ at the three corners
+make plots-trim  # doc/plots/trim.png, the offset over the 36 mismatch trim runs
+make flow        # the calibration FSM through the stock OpenROAD flow, build/flow
 ```
 
 `signoff run signoff/rimreg.toml` and `signoff run signoff/rimreg_core.toml`
@@ -156,13 +161,15 @@ The table lists the folders.
 |---|---|
 | netlist/ | one block a file; rimreg_analog and rimreg are the levels above; rimreg_dac.py writes the DAC |
 | layout/ | the core's Magic script and the PNG renderer |
-| tools/ | results_table.py and crossings_table.py, which write the tables of results and of the crossing runs |
+| tools/ | results_table.py and crossings_table.py, which write the tables of results and of the crossing runs, and plots.py, which draws the datasheet's curves |
 | crossings/ | the crossing corners and the configurations that add them to the sign-off's |
 | rtl/, tb/ | calibration FSM, its cosimulation wrapper and its benches |
+| model/ | Verilog-A model of the loop, offset and trim, its characterisation decks, fitting and the trim record |
+| flow/ | the FSM's configuration and constraints for the stock OpenROAD flow, its script and report reader |
 | bench/ | ngspice decks of the regulator, block benches, loop-gain tool |
 | signoff/ | configuration, the locked limits, pending items |
 | tests/ | pytest of the measurement code, test cases, planted faults |
-| doc/ | design review, design failures, crossing runs, the core layout PNG, and in attempts/ the records of the three attempts on a row out of reach |
+| doc/ | design review, design failures, crossing runs, the core layout PNG, the datasheet's curves in plots/, and in attempts/ the records of the three attempts on a row out of reach |
 
 ## 4. CPU time
 
