@@ -109,7 +109,8 @@ plots: rtl layout layout-png
 	$(call PLOT_SIM,startup,--samples 0)
 	$(call PLOT_SIM,loop,--samples 0 --at $(PLOT_LOADS))
 	$(call PLOT_SIM,psrr,--samples 0)
-	$(PYTHON) tools/plots.py $(PLOTS_OUT) doc/plots loadstep startup loop psrr
+	$(call PLOT_SIM,model,--samples 0)
+	$(PYTHON) tools/plots.py $(PLOTS_OUT) doc/plots loadstep startup loop psrr model
 
 plots-trim: rtl layout
 	mkdir -p $(PLOTS_OUT)

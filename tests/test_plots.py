@@ -202,3 +202,32 @@ def test_png(tmp_path):
     make_runs(tmp_path, plots.CORNERS)
     plots.main([str(tmp_path), str(tmp_path / "plots"), "loadstep"])
     assert 10_000 < (tmp_path / "plots" / "loadstep.png").stat().st_size < 120_000
+
+
+def make_model_runs(out, corners):
+    """A model output folder of signoff sim, with runs at the given corners."""
+    spec = out / "model" / "spec"
+    lines = ["row,where,value,unit,netlist"]
+    for corner in corners:
+        folder = spec / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text("* The cells of bench model\n* rimreg_core, extracted by Magic\n")
+        shutil.copy(CASES / "plots_loadstep.txt", folder / "core_loadstep.txt")
+        model = (CASES / "plots_loadstep.txt").read_text().replace(" 1.8", " 1.7")
+        (folder / "model_loadstep.txt").write_text(model)
+        lines.append(f"model_agreement,{corner},5,%,schematic")
+    (spec / "values.csv").write_text("\n".join(lines) + "\n")
+
+
+def test_model_runs_keep_core_and_model_apart(tmp_path):
+    make_model_runs(tmp_path, plots.CORNERS)
+    found = plots.model_curves(tmp_path)
+    netlist, core, model = found["fast_hot"]
+    assert netlist == "extracted core"
+    assert np.all(core[:, 1] - model[:, 1] > 0)
+
+
+def test_model_runs_at_a_missing_corner_fail(tmp_path):
+    make_model_runs(tmp_path, plots.CORNERS[:2])
+    with pytest.raises(PlotError, match="not at every corner"):
+        plots.model_curves(tmp_path)

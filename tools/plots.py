@@ -300,6 +300,22 @@ def psrr_curves(out):
     return runs, curves
 
 
+def model_curves(out):
+    """The extracted core's and the model's load step at every corner."""
+    found = {}
+    for where, folder in runs_of(Path(out) / "model", "model"):
+        corner, parameters, sample = split_where(where)
+        if corner not in CORNERS or parameters or sample is not None:
+            raise PlotError(f"model: a run at {where}, not at a plain corner")
+        netlist = netlist_of((folder / "cells.spice").read_text())
+        core = read_table(folder / "core_loadstep.txt", ["time", "v(vout)"])
+        model = read_table(folder / "model_loadstep.txt", ["time", "v(vout)"])
+        found[corner] = (netlist, core, model)
+    if set(found) != set(CORNERS):
+        raise PlotError(f"model: runs at {', '.join(sorted(found))}, not at every corner")
+    return found
+
+
 def trim_points(out):
     runs = bench_runs(out, "trim")
     offsets = trim_offsets(Path(out) / "trim" / "spec" / "values.csv")
@@ -424,12 +440,31 @@ def plot_trim(out, path):
     save(plt, shape, path)
 
 
+def plot_model(out, path):
+    found = model_curves(out)
+    plt, shape, (axis,) = figure(1, 4.8)
+    for corner in CORNERS:
+        _, core, model = found[corner]
+        axis.plot(1e6 * core[:, 0], core[:, 1], color=COLOURS[corner], label=f"{corner}, core")
+        axis.plot(1e6 * model[:, 0], model[:, 1], color=COLOURS[corner], linestyle="--", label=f"{corner}, model")
+    axis.set_xlim(3.5, 14)
+    axis.set_ylabel("vout (V)")
+    axis.set_xlabel("time (us)")
+    legend_above(axis, fontsize=7, ncol=3)
+    axis.grid(alpha=0.3)
+    netlists = " and ".join(sorted({netlist for netlist, _, _ in found.values()}))
+    axis.set_title(f"Load step 0.1 to 5 mA and back, model against the {netlists}\n"
+                   f"{', '.join(CORNERS[:-1])} and {CORNERS[-1]}, bench model", fontsize=10)
+    save(plt, shape, path)
+
+
 PLOTS = {
     "loadstep": plot_loadstep,
     "startup":  plot_startup,
     "loop":     plot_loop,
     "psrr":     plot_psrr,
     "trim":     plot_trim,
+    "model":    plot_model,
 }
 
 

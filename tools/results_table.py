@@ -11,7 +11,9 @@ occurred, its margin to the nearest limit, the row's status and the
 netlist that the figure came from. The netlist is "extracted core" where
 the row's bench holds the drawn core (its deck includes the regulator or
 its analog level, or it is a command bench fed signoff's netlist) and the
-configuration gives the core a layout; "RTL" for the logic bench; else
+configuration gives the core a layout; "RTL" for the logic bench;
+"routed netlist" for the flow; "model" for the model's own figures and
+"model and extracted core" for its comparison with the core; else
 "schematic". A failing row without a figure is shown by its text; a
 passing row whose text it cannot parse stops it with an error.
 """
@@ -69,6 +71,13 @@ def netlists(config_path):
             continue
         if bench["name"] == "logic":
             kinds[row["name"]] = "RTL"
+            continue
+        if bench["name"] == "flow":
+            kinds[row["name"]] = "routed netlist"
+            continue
+        if bench["name"] == "model":
+            compared = row["figure"] == "model.undershoot_error_pct"
+            kinds[row["name"]] = "model and extracted core" if compared else "model"
             continue
         if "deck" in bench:
             text = Path(bench["deck"]).read_text()
