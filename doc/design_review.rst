@@ -57,8 +57,8 @@ The table gives the serious findings.
      - Half unit on during the search leaves up to 1 LSB
      - serious
      - half unit dumped during all six decisions, steered after the last
-     - logic bench sweep over every code boundary; model trim record not
-       built yet
+     - logic bench sweep over every code boundary; row ``trim_record``,
+       the model's search over 2000 offsets of the full trim range
    * - R5
      - The comparator threshold is not the regulator's zero
      - serious
@@ -104,7 +104,9 @@ The table gives the serious findings.
      - The planted DAC fault could fail no row
      - serious
      - the model's trim record row and the short-MSB fault aimed at it
-     - not built yet (pending, with the model)
+     - row ``trim_record`` at the three corners; fault
+       ``dac_msb_half_short`` (half a of the MSB 12 units in place of 16)
+       fails it, while ``trim_span`` and ``model_agreement`` still pass
 
 The minor findings are listed below.
 
@@ -154,7 +156,8 @@ The minor findings are listed below.
      - every bench with the FSM
    * - A stored code drifts with temperature
      - the datasheet states the drift for cal_skip
-     - not written yet (datasheet pending)
+     - datasheet section 7, from the model's trim step at -40 and 100 C and
+       the mismatch run; the cal_skip wake itself has no transistor bench yet
    * - The fb gates can overlap at release
      - break before make in the control decode
      - bench ``control``
