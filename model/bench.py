@@ -39,19 +39,13 @@ class BenchError(Exception):
 # Decks
 # ========================================================================
 
-def resolved(path, skip=()):
-    """Lines of a deck after its title, with its includes made absolute.
-
-    Includes whose file name is in skip are left out.
-    """
+def resolved(path):
+    """Lines of a deck after its title, with its includes made absolute."""
     out = []
     for line in path.read_text().splitlines()[1:]:
         match = INCLUDE.match(line)
         if match:
-            target = (path.parent / match.group(1)).resolve()
-            if target.name in skip:
-                continue
-            line = f".include {target}"
+            line = f".include {(path.parent / match.group(1)).resolve()}"
         out.append(line)
     return out
 
