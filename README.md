@@ -34,25 +34,27 @@ stage-1 load, three clock cycles a bit (two equalise, one integrate).
 The table gives, for every row of the sign-off, its worst figure over
 typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff,
 3.6 V, 100 C), where it occurred, its margin to the nearest limit, its
-status and the netlist it came from: `extracted core` where the row's
-bench holds the drawn core and simulated its extraction, `schematic` where
-only hand-written netlists were simulated, `RTL` for the logic bench and
-`not built` for a row whose bench does not exist yet.
-It was written by `python3 tools/results_table.py
-signoff/rimreg.toml build/signoff/rimreg/report.json signoff/rimreg_core.toml
+status and what was simulated: `extracted core` where the row's bench
+holds the drawn core and simulated its extraction, `schematic` where only
+hand-written netlists were simulated, `RTL` for the logic bench, `routed
+netlist` for the FSM through the OpenROAD flow, `model` for the Verilog-A
+model's own figures and `model and extracted core` for their comparison.
+It was written by `python3 tools/results_table.py signoff/rimreg.toml
+build/signoff/rimreg/report.json signoff/rimreg_core.toml
 build/signoff/rimreg_core/report.json`. The figures come from the
-`.ci/run` made on a clean clone of commit d9d008f, whose two sign-off runs
-ended SIGNOFF OPEN for rimreg (every failed item on the pending list, both
-planted faults caught) and SIGNOFF PASS for rimreg_core. The commit
-carrying this table differs from d9d008f only in this README and the
-design review. The run of 0ccd268 before it gave the same table. In the rimreg run every bench that
-holds the core simulated its extraction; the tool labels those rows
-`schematic` in its row text, and its notes list the blocks that were
-simulated from SPICE (all but the core). Rows that fail are listed in
-`signoff/pending` with their reasons; `threshold_gap` is out of reach
-after the three attempts that its row names in doc/attempts/. The trim
-rows read the regulated offset after the first enable from reset, a cold
-one (design failures, item 34). `finite_gain` is met by 0.0025 mV only.
+`.ci/run` made on a clean clone of commit f608738, whose two sign-off
+runs ended SIGNOFF OPEN for rimreg (every failed item on the pending
+list, its three planted faults caught) and SIGNOFF PASS for rimreg_core.
+The commits after f608738 change only documents and a dead argument of
+the model bench. In the rimreg run every bench that holds the core
+simulated its extraction; the tool labels those rows `schematic` in its
+row text, and its notes list the blocks that were simulated from SPICE
+(all but the core). Rows that fail are listed in `signoff/pending` with
+their reasons; `threshold_gap` is out of reach after the three attempts
+that its row names in doc/attempts/. The trim rows read the regulated
+offset after the first enable from reset, a cold one (design failures,
+item 34). `finite_gain` is met by 0.0025 mV only. The datasheet,
+doc/datasheet.rst, gives the same figures by corner with their curves.
 
 | Row | Worst figure, where (limit) | Margin | Status | Netlist |
 |---|---|---|---|---|
@@ -67,13 +69,13 @@ one (design failures, item 34). `finite_gain` is met by 0.0025 mV only.
 | psrr_dc | 61.59456 dB at fast_hot (at least 55) | 6.595 dB | pass | extracted core |
 | psrr_100k | 30.87956 dB at fast_hot (at least 25) | 5.88 dB | pass | extracted core |
 | quiescent | 77.0757 uA at typical (at most 80) | 2.924 uA | pass | extracted core |
-| model_agreement | there is no [[bench]] named model yet |  | fail | not built |
-| trim_record | there is no [[bench]] named model yet |  | fail | not built |
+| model_agreement | 12.6216 % at fast_hot (at most 20) | 7.378 % | pass | model and extracted core |
+| trim_record | -0.725299 mV at slow_cold (at least -1.2, at most 1.2) | 0.4747 mV | pass | model |
 | logic_bench | 0 at typical (at most 0) | 0 | pass | RTL |
 | logic_reset | 0 at typical (at most 0) | 0 | pass | RTL |
-| flow_violations | there is no [[bench]] named flow yet |  | fail | not built |
-| flow_setup | there is no [[bench]] named flow yet |  | fail | not built |
-| flow_hold | there is no [[bench]] named flow yet |  | fail | not built |
+| flow_violations | 0 at typical (at most 0) | 0 | pass | routed netlist |
+| flow_setup | 6.5481 ns at typical (at least 0) | 6.548 ns | pass | routed netlist |
+| flow_hold | 0.1591 ns at typical (at least 0) | 0.1591 ns | pass | routed netlist |
 | release_peak | 1.818361 V at slow_cold (at most 1.85) | 0.03164 V | pass | extracted core |
 | startup_peak | 1.814624 V at slow_cold (at most 1.85) | 0.03538 V | pass | extracted core |
 | release_hot_peak | 1.815434 V at fast_hot iload=0 (at most 1.85) | 0.03457 V | pass | extracted core |
@@ -169,22 +171,19 @@ The table lists the folders.
 | bench/ | ngspice decks of the regulator, block benches, loop-gain tool |
 | signoff/ | configuration, the locked limits, pending items |
 | tests/ | pytest of the measurement code, test cases, planted faults |
-| doc/ | design review, design failures, crossing runs, the core layout PNG, the datasheet's curves in plots/, and in attempts/ the records of the three attempts on a row out of reach |
+| doc/ | datasheet, design review, design failures, crossing runs, the core layout PNG, the datasheet's curves in plots/, and in attempts/ the records of the three attempts on a row out of reach |
 
 ## 4. CPU time
 
-The `.ci/run` on a clean clone of commit d9d008f took 38.9 min of wall
-time and about 298 min of CPU on 8 cores, with no other run on the
-machine. The 36 trim runs of the extracted regulator (8.9 us at reltol
-1e-4, two searches) took 188 of those minutes, about 5 min each with
-eight in parallel. The run of 0ccd268 took 38.7 min, and the run of
-6c9ec8f 46.5 min for about 340 CPU minutes with trim runs 0.2 us shorter,
-so the wall time moves by some minutes from run to run on this machine. The run is over the aim of
-about 30 min on 8 cores, and on 2 cores its CPU time comes to about 149
-min, over the aim of well under 120 min. The trim runs cannot be
-shortened by reading the offset earlier, because the regulated offset
-still settles with a time constant near 0.3 us at slow_cold when it is
-read. Looser tolerances would save up to 42 % of a trim run, but they let
-the analog step go back past the FSM's Icarus time (design failures, item
-33), so the trim keeps its settings. The span benches now find their
-balance by bisection, in 28 s in place of 87 s.
+The `.ci/run` on a clean clone of commit f608738 took 22.0 min of wall
+time and 162 min of CPU (160 user, 2.4 system) on 8 cores, with no other
+run on the machine. Spread over 2 cores the same CPU time would take
+about 81 min; the run was not made on 2 cores. The sign-off's
+spec check took 1203 s of it. The model bench runs in about 1 min a
+corner (the extracted core's load step, the block simulations and the
+model's runs), the OpenROAD flow in about 2 min, and the planted faults
+of rimreg in 78 s. The run of d9d008f, before the model and the flow,
+had taken 38.9 min and about 298 CPU minutes on this kind of machine,
+with the same figures for every row they share. The trim runs took 188 of
+those minutes then; their share of the new run was not measured, and the
+difference between the two runs was not traced to a cause.
