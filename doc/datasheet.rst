@@ -397,9 +397,10 @@ and 5 mA.
 
 .. image:: plots/loop.png
 
-The supply rejection at 1 mA falls below 0 dB near 5 MHz and reaches -4.2
-to -4.7 dB between 6 and 8 MHz, where a supply ripple is amplified. This is
-part of the price of the compensation, beside the undershoot.
+The supply rejection at 1 mA falls below 0 dB between 2.8 and 3.5 MHz and
+reaches -4.2 to -4.7 dB between 6 and 8 MHz, where a supply ripple is
+amplified. This is part of the price of the compensation, beside the
+undershoot.
 
 .. image:: plots/psrr.png
 
@@ -471,7 +472,8 @@ next seen high. The clock must run from the enable edge until ready. If
 it stops during the search the regulator stays in hold. If it stops in the
 soft start the reference input still reaches vref, the output stays below
 1.85 V and ready stays low; the output then overshoots its final value by
-up to 18.8 mV (slow_cold, 0.1 mA, bench ``clockstop``), which the design
+up to 18.8 mV (slow_cold, 0.1 mA, bench ``clockstop`` in the ``.ci/run``
+of commit f608738), which the design
 review's case R24 asks to remove and which is listed as open.
 
 A decision that never changes, for example with the bias still low, is
@@ -551,7 +553,8 @@ the logic drives en.
 
 The core (error amplifier, compensation capacitors, soft-start selects and
 trim DAC) is drawn by ``layout/rimreg_core.tcl`` with the kit's device
-generators and measures 131.1 by 219.2 um. The input halves are common
+generators and measures 131.1 by 219.2 um (28726 um2 in the ``.ci/run``
+of commit f608738). The input halves are common
 centroid with dummies, and the DAC units are placed point-symmetrically.
 Its configuration of kind analog, ``signoff/rimreg_core.toml``, found
 no DRC error and an LVS match in the ``.ci/run`` of commit f608738. The

@@ -614,7 +614,9 @@ gives the same differential and a comparator current of 21 nA per mV.
 The driver, diode and pass device were first fitted with the EKV current
 alone. The driver's current was off by up to 65 % at the top of its range
 and 30 % at 100 uA, and the composite transconductance from n2 to the
-output came out 13 % low at 1 mA and 4 % high at 5 mA (typical). A
+output came out 13 % low at 1 mA and 4 % high at 5 mA (fits of the
+static curves of ``model/pass.sp`` from a ``signoff sim`` run of bench
+``model`` at typical). A
 mobility term, current over 1 + theta q, brings each device within 5 % to
 30 % in log current over the fitted range and the composite within 7 % at
 0.1 mA and 3 % at 1 and 5 mA. In the same change the output conductance
