@@ -1,15 +1,15 @@
 * reenable: a second enable after {off_time} of power-down at {iload}, vout still charged
 * ------------------------------------------------------------------------
-* The first burst runs from 0.5 to 5.5 us, 1.15 us after its ready. With
-* little load vout keeps most of its charge through the power-down and the
-* second search, so the second enable starts from wherever vout was left.
+* The first burst runs from 0.5 to 4.5 us, 0.15 us past its ready. With
+* little load vout would keep most of its charge through the power-down,
+* so the rows hold every enable to the time and band of a cold one.
 .include ../netlist/rimreg.sp
 .include env.sp
 .param iload=0
 .param off_time=5e-7
-.param second=5.5e-6
+.param second=4.5e-6
 .csparam ten2 = {second + off_time}
-.csparam tend = {second + off_time + 6.5e-6}
+.csparam tend = {second + off_time + 5.5e-6}
 .csparam half_logic = {vlogic/2}
 
 xdut  vin 0 vlogic vout vref ibias en cal_skip clk rst_n ready c5 c4 c3 c2 c1 c0 rimreg

@@ -71,7 +71,8 @@ The pins of the top cell rimreg are listed below.
    * - vout
      - output
      - 1.8 V
-     - regulated rail, 200 pF on chip, 0 to 5 mA
+     - regulated rail, 200 pF on chip, 0 to 5 mA, discharged to vss while
+       en is low and during calibration
    * - vref
      - input
      - 1.2 V
@@ -463,8 +464,12 @@ gives each step.
      - ready asserted, loop in regulation; 3.85 us from the enable edge in
        bench ``startup`` at every corner
 
-hold (pass gate at vin, driver off, capacitors parked) is formed in the
-vin domain as cal OR NOT en, so a power-down never waits for the clock.
+hold (pass gate at vin, driver off, capacitors parked, output discharged)
+is formed in the vin domain as cal OR NOT en, so a power-down never waits
+for the clock. The discharge empties the 200 pF with a time constant of
+about 0.1 us, so every soft start begins at 0 V with its ramp, whatever
+charge a light load left on the output. An enable that follows a short
+power-down therefore keeps the timing and the ready band of a cold one.
 The stored code is written only if the search that made it ran to its end,
 so en falling during a search leaves the previous code in place. rst_n
 clears the stored code and forces hold, and a new search starts when en is
@@ -477,17 +482,18 @@ of commit f608738), which the design
 review's case R24 asks to remove and which is listed as open.
 
 A decision that never changes, for example with the bias still low, is
-taken as a valid full-scale code; the design review's case R29 asks for it
-to be flagged, and the logic does not do so yet.
+taken as a valid full-scale code. The logic does not flag it.
 
 7. Stored-code wake
 ===================
 
 With cal_skip high at the enable edge the search is skipped, and after
 the settle count the stored code is applied with the half unit steered.
-The soft start and wait then follow as after a search, so by the state
-machine's counts ready rises about 2.1 us after the enable edge; this was
-not simulated on transistors.
+The soft start and wait then follow as after a search, so ready rises
+about 2.1 us after the enable edge. One run outside CI of bench
+``reenable`` with cal_skip high at the second enable (no load, 0.2 us off,
+the three corners) gave ready 2.05 us after the enable edge and the output
+within 2 % of final after 1.73 us at most (design failures, item 37).
 
 The stored code keeps its value in DAC current, so its input-referred value
 follows the trim step. The model gives a step of the four lower bits of
@@ -503,15 +509,16 @@ code reused away from the conditions at which it was found can therefore
 leave the residual of section 4 plus that drift, which together can pass
 the 1.2 mV that a fresh calibration meets.
 
-The cal_skip wake has no transistor-level testbench yet: every deck of the
-sign-off holds cal_skip low, and only the logic bench drives it (the design
-review's case R26).
+The cal_skip wake has no transistor-level testbench in the sign-off yet:
+every deck of the sign-off holds cal_skip low, and only the logic bench
+drives it.
 
 8. Power-down
 =============
 
-With en low, hold pulls the pass gate to vin, the bias lines and ibias are
-cut off inside the IP, and the translator is disabled. The table gives the
+With en low, hold pulls the pass gate to vin and discharges the output,
+the bias lines and ibias are cut off inside the IP, and the translator is
+disabled. The table gives the
 power-down figures.
 
 .. list-table::

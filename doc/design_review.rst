@@ -348,3 +348,9 @@ in the README's table unless another run is named.
        edge, 0.1 and 5 mA): rows ``clockstop_peak`` (at most 1.85 V),
        ``clockstop_ready``, ``clockstop_soft``, ``clockstop_output`` and
        the reported ``clockstop_over_final``
+   * - R25
+     - A light-load enable after a short power-down ramps below a still
+       charged output, and ready rises 0.58 V low
+     - met
+     - vout discharged while hold is high (failure 37)
+     - rows ``reenable_*``, no load and 20 uA

@@ -622,3 +622,36 @@ mobility term, current over 1 + theta q, brings each device within 5 % to
 0.1 mA and 3 % at 1 and 5 mA. In the same change the output conductance
 was found read against a reversed voltage axis, which left it near zero;
 it is 0.17 per volt at typical once read in order.
+
+37. A light-load enable after a short power-down rose out of its band
+=====================================================================
+
+The soft start ramps the reference input from 0 V, which matches the
+output only when the load has emptied it during the power-down and the
+search. With no load or 20 uA it had not: after 0.2 to 0.5 us with en low
+vout still held 1.65 to 1.77 V at the second enable and more than 1.2 V
+at the end of the search. Through most of the ramp the divided vout sat
+above the ramp, the amplifier held the pass device off, and the loop
+recovered only after the ramp had passed it, while the FSM's count ran
+on. At slow_cold with no load the enable took 5.34 to 5.63 us to stay
+within 2 % of final, ready rose with vout 551 to 579 mV low, and vout
+peaked at 1.92 to 1.94 V. At 20 uA ready rose 286 to 490 mV low, and at
+typical with no load and 0.2 us off it rose 39.9 mV high with a peak of
+1.853 V (bench ``reenable`` of commit a79769e, ``signoff sim`` at the
+three corners). The gap bench carries 0.1 mA, which empties the output
+before the soft start, so no row saw the case.
+
+Fix: an NMOS in the pass block discharges vout while hold is high, that
+is while en is low or the search runs, with a time constant of about
+0.1 us at slow_cold. Every soft start then begins at 0 V, as after a long
+power-down, and the count that sets ready was already chosen for that
+start at the slowest corner. Starting the ramp from the divided vout
+instead was not taken, because the timing of each enable would then
+depend on the charge left on the output. With the discharge, a run of
+the same bench at the three corners (working tree of a79769e with the
+fix) gave at most 3.54 us to settle and vout at most 21.0 mV above final
+at the ready edge. Outside CI, one run each at ss_hot_3v0, ff_cold_3v6,
+ss_cold_3v0_rclow and ff_hot_3v6_rchigh (no load, 0.2 us off) gave at
+most 3.72 us and 30.2 mV after the ready edge (ss_hot_3v0, the slow
+start of failure 29), and a cal_skip re-enable at the three corners
+(no load, 0.2 us off) settled within 1.73 us with ready at 2.05 us.

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------
-* rimreg_pass.sp    pass device, driver, hold switch and n2 clamp
+* rimreg_pass.sp    pass device, driver, hold switches, clamp, discharge
 * ------------------------------------------------------------------------
 * The degeneration caps the driver transconductance near K3 / Rdeg, which
 * keeps the Cc1 loop's crossover below the current-buffer pole at 5 mA.
@@ -22,7 +22,16 @@ xps   vout  pg     vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=20 ad=5
 xhd   pg    hold_b vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=4   l=0.5 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ pg to vin within 10 ns
 xcl   n2    clamp  vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ pulls n2 to vss while clamp is high
 
+* ---- output discharge in hold ----
+* vout is emptied whenever the pass gate is held, so every soft start
+* begins at 0 V with its ramp, whatever charge the load left on the
+* 200 pF. A local inverter keeps the load on the hold line unchanged.
+xdip  dg    hold_b vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xdin  dg    hold_b vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=1   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ L for leakage
+xdis  vout  dg     vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=0.5 ad=2.9   as=2.9   pd=20.6  ps=20.6   $ about 0.1 us into 200 pF at ss, -40 C and 3.0 V
+
 * ---- wire loads ----
 cwg   pg    vss   30f
+cwd   dg    vss   5f
 cwo   vout  vss   50f
 .ends rimreg_pass
