@@ -173,7 +173,7 @@ The table gives each parameter at the three corners of section 3. Min
 and max are taken over every corner, mismatch sample and load of the
 row, and typ is the value at typical (the median where the row has
 several there). Each figure comes from the ``.ci/run`` made on a clean
-clone of commit f608738 and was written by ``python3
+clone of commit 3294fe9 and was written by ``python3
 tools/datasheet_table.py signoff/rimreg.toml
 build/signoff/rimreg/spec/values.csv``. The source column names what was
 simulated: the extracted core with every other block from its
@@ -181,7 +181,7 @@ schematic, the model, or both. Sign-off limits are given where the row
 has one, and reported rows gate nothing. The power-down current is a
 stretch row.
 
-.. list-table:: Electrical characteristics, CI run of commit f608738
+.. list-table:: Electrical characteristics, CI run of commit 3294fe9
    :header-rows: 1
 
    * - Parameter
@@ -195,32 +195,32 @@ stretch row.
    * - Output error after enable and trim
      - 0.1, 1 and 5 mA
      - 6.675
-     - 8.7
-     - 15.04
+     - 8.711
+     - 15.08
      - mV
      - at least -20, at most 20
      - extracted core
    * - Output error after trim
      - 1 mA, 12 mismatch samples
-     - -2.642
-     - -0.0145
-     - 2.473
+     - -3.357
+     - -0.397
+     - 1.639
      - mV
      - at least -20, at most 20
      - extracted core
    * - Input offset before trim
      - 12 mismatch samples
-     - -8.016
-     - -1.477
-     - 5.655
+     - -8.02
+     - -1.475
+     - 5.656
      - mV
      - reported
      - extracted core
    * - Input offset after trim
      - 12 mismatch samples
      - -0.4609
-     - -0.002374
-     - 0.6709
+     - 0.02789
+     - 0.5613
      - mV
      - at least -1.2, at most 1.2
      - extracted core
@@ -304,6 +304,22 @@ stretch row.
      - V
      - at most 1.85
      - extracted core
+   * - Enable to within 2 % of final after a short power-down
+     - 0 and 20 uA, 0.2 and 0.5 us off
+     - 3.355
+     - 3.451
+     - 3.537
+     - us
+     - at most 4
+     - extracted core
+   * - Output against final at ready after a short power-down
+     - 0 and 20 uA, 0.2 and 0.5 us off
+     - -1.16
+     - 14.64
+     - 21.4
+     - mV
+     - at least -36, at most 36
+     - extracted core
    * - Supply rejection
      - 1 mA, DC
      - 61.59
@@ -338,17 +354,17 @@ stretch row.
      - extracted core
    * - Power-down current
      - 100 C, en low
-     - 89.76
-     - 92.42
-     - 99.5
+     - 67.81
+     - 68.83
+     - 71.48
      - nA
      - at most 100, stretch
      - extracted core
    * - Supply current 1 us after en falls
      - from 5 mA
-     - 0.2372
-     - 0.2833
-     - 0.3432
+     - 0.2356
+     - 0.2814
+     - 0.3414
      - uA
      - at most 1
      - extracted core
@@ -469,7 +485,8 @@ is formed in the vin domain as cal OR NOT en, so a power-down never waits
 for the clock. The discharge empties the 200 pF with a time constant of
 about 0.1 us, so every soft start begins at 0 V with its ramp, whatever
 charge a light load left on the output. An enable that follows a short
-power-down therefore keeps the timing and the ready band of a cold one.
+power-down therefore keeps the timing and the ready band of a cold one,
+as the re-enable rows of section 4 give.
 The stored code is written only if the search that made it ran to its end,
 so en falling during a search leaves the previous code in place. rst_n
 clears the stored code and forces hold, and a new search starts when en is
@@ -478,7 +495,7 @@ it stops during the search the regulator stays in hold. If it stops in the
 soft start the reference input still reaches vref, the output stays below
 1.85 V and ready stays low; the output then overshoots its final value by
 up to 18.8 mV (slow_cold, 0.1 mA, bench ``clockstop`` in the ``.ci/run``
-of commit f608738), which the design
+of commit 3294fe9), which the design
 review's case R24 asks to remove and which is listed as open.
 
 A decision that never changes, for example with the bias still low, is
@@ -530,27 +547,27 @@ power-down figures.
      - Unit
      - Where
    * - Supply current 1 us after en falls from 5 mA, clock running or stopped
-     - 0.343
+     - 0.341
      - uA
      - fast_hot
    * - Rise of vout after en falls at 5 mA
-     - 0.468
+     - 0.440
      - mV
      - fast_hot
    * - Power-down current at 100 C (stretch, at most 100 nA)
-     - 99.5
+     - 71.5
      - nA
-     - ss, 3.0 V, 100 C
+     - ff, 3.6 V, 100 C
    * - Supply current with vin up and vlogic at 0 V
-     - 5.38
+     - 5.40
      - nA
      - fast_hot
    * - Peak vout with vin up and vlogic at 0 V, no load
-     - 0.031
+     - 0.0002
      - mV
      - fast_hot
 
-The figures come from the same ``.ci/run`` of commit f608738, with the
+The figures come from the same ``.ci/run`` of commit 3294fe9, with the
 core on its extracted netlist. With vlogic at 0 V every level shifter
 reads as its inactive level, so the regulator stays powered down until
 the logic drives en.
@@ -561,10 +578,10 @@ the logic drives en.
 The core (error amplifier, compensation capacitors, soft-start selects and
 trim DAC) is drawn by ``layout/rimreg_core.tcl`` with the kit's device
 generators and measures 131.1 by 219.2 um (28726 um2 in the ``.ci/run``
-of commit f608738). The input halves are common
+of commit 3294fe9). The input halves are common
 centroid with dummies, and the DAC units are placed point-symmetrically.
 Its configuration of kind analog, ``signoff/rimreg_core.toml``, found
-no DRC error and an LVS match in the ``.ci/run`` of commit f608738. The
+no DRC error and an LVS match in the ``.ci/run`` of commit 3294fe9. The
 pass device, driver, divider, bias, translator and level shifters are
 simulated from their schematics. The calibration FSM goes
 through the stock OpenROAD flow on sky130hd (``flow/``): 217 cells of

@@ -221,13 +221,13 @@ in the README's table unless another run is named.
      - The comparator balances stage 1 at n1 = d1 while regulation leaves
        n1 where stage 2 needs it, so the trimmed offset is not the one
        that regulation sees
-     - partly met: ``offset_trimmed`` met, -0.46 to 0.67 mV over the 36
-       samples on the extracted core, and ``finite_gain`` met (0.0975 mV
+     - partly met: ``offset_trimmed`` met, -0.46 to 0.56 mV over the 36
+       samples on the extracted core, and ``finite_gain`` met (0.0971 mV
        at most, 0.072 mV in the run of d0ace3e, before the plate buffer
        and the degeneration at l=3.5 of failure 29) with gz shielded from
        n2 in the layout (failure 27); ``threshold_gap`` out of reach
        after three recorded attempts (the part not seen by the comparator
-       reaches -0.18 mV at slow_cold)
+       reaches -0.17 mV at slow_cold)
      - stage 2 rebuilt as eight input units into a cascoded mirror, with a
        fixed sink and an auto-zeroed sink, so the gain from the input to
        n2 is 80 to 93 dB at 1 mA; the driver degeneration cut to about
@@ -318,9 +318,9 @@ in the README's table unless another run is named.
      - rows ``enoff_vout``, ``enoff_supply`` and the logic bench
    * - R22
      - The offset budget once n2 is cascoded
-     - partly met: the finite-gain bound is 0.0975 mV at most, but the
+     - partly met: the finite-gain bound is 0.0971 mV at most, but the
        measured gap between the regulated offset and the comparator
-       threshold reaches -0.18 mV at slow_cold, against about 0.1 mV in the
+       threshold reaches -0.17 mV at slow_cold, against about 0.1 mV in the
        budget, and is out of reach after three attempts;
        the noise estimate is 0.71 to 1.01 mV at 3 sigma, which the budget
        does not hold

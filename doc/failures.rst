@@ -655,3 +655,10 @@ ss_cold_3v0_rclow and ff_hot_3v6_rchigh (no load, 0.2 us off) gave at
 most 3.72 us and 30.2 mV after the ready edge (ss_hot_3v0, the slow
 start of failure 29), and a cal_skip re-enable at the three corners
 (no load, 0.2 us off) settled within 1.73 us with ready at 2.05 us.
+In the clean-clone CI run of 3294fe9 every ``reenable`` row is met at
+the three corners, at most 3.54 us to settle, 21.4 mV at the ready edge
+and a peak of 1.822 V (slow_cold, no load). The same run moved the
+mismatch rows of the search (``offset_trimmed`` -0.46 to 0.56 mV, against
+-0.46 to 0.67 mV in the run of f608738, and ``threshold_gap`` -0.17 mV
+at worst with 11 samples outside in place of 10), which means that some
+searches found other codes; which decisions changed was not traced.

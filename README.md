@@ -42,66 +42,71 @@ model's own figures and `model and extracted core` for their comparison.
 It was written by `python3 tools/results_table.py signoff/rimreg.toml
 build/signoff/rimreg/report.json signoff/rimreg_core.toml
 build/signoff/rimreg_core/report.json`. The figures come from the
-`.ci/run` made on a clean clone of commit f608738, whose two sign-off
+`.ci/run` made on a clean clone of commit 3294fe9, whose two sign-off
 runs ended SIGNOFF OPEN for rimreg (every failed item on the pending
 list, its three planted faults caught) and SIGNOFF PASS for rimreg_core.
-The commits after f608738 change only documents and a dead argument of
-the model bench. In the rimreg run every bench that holds the core
+The commit after 3294fe9 changes only documents and the pending
+list's wording. In the rimreg run every bench that holds the core
 simulated its extraction; the tool labels those rows `schematic` in its
 row text, and its notes list the blocks that were simulated from SPICE
 (all but the core). Rows that fail are listed in `signoff/pending` with
 their reasons; `threshold_gap` is out of reach after the three attempts
 that its row names in doc/attempts/. The trim rows read the regulated
 offset after the first enable from reset, a cold one (design failures,
-item 34). `finite_gain` is met by 0.0025 mV only. The datasheet,
+item 34). `finite_gain` is met by 0.0029 mV only. The datasheet,
 doc/datasheet.rst, gives the same figures by corner with their curves.
 
 | Row | Worst figure, where (limit) | Margin | Status | Netlist |
 |---|---|---|---|---|
-| function_typical | 8.7 mV at typical (at least -20, at most 20) | 11.3 mV | pass | extracted core |
-| function | 15.041 mV at slow_cold (at least -20, at most 20) | 4.959 mV | pass | extracted core |
-| offset_trimmed | 0.6708948 mV at fast_hot sample 12 (at least -1.2, at most 1.2) | 0.5291 mV | pass | extracted core |
-| output_accuracy | -2.642 mV at slow_cold sample 5 (at least -20, at most 20) | 17.36 mV | pass | extracted core |
+| function_typical | 8.711 mV at typical (at least -20, at most 20) | 11.29 mV | pass | extracted core |
+| function | 15.077 mV at slow_cold (at least -20, at most 20) | 4.923 mV | pass | extracted core |
+| offset_trimmed | 0.5612859 mV at fast_hot sample 6 (at least -1.2, at most 1.2) | 0.6387 mV | pass | extracted core |
+| output_accuracy | -3.357 mV at fast_hot sample 3 (at least -20, at most 20) | 16.64 mV | pass | extracted core |
 | trim_span | 26.21054 mV at typical (at least 20) | 6.211 mV | pass | extracted core |
-| phase_margin | 73.4082 deg at fast_hot iload=0.0001 (at least 50) | 23.41 deg | pass | extracted core |
+| phase_margin | 73.408 deg at fast_hot iload=0.0001 (at least 50) | 23.41 deg | pass | extracted core |
 | undershoot | 67.622 mV at fast_hot (at most 250) | 182.4 mV | pass | extracted core |
 | startup | 3.59548 us at slow_cold (at most 4) | 0.4045 us | pass | extracted core |
 | psrr_dc | 61.59456 dB at fast_hot (at least 55) | 6.595 dB | pass | extracted core |
 | psrr_100k | 30.87956 dB at fast_hot (at least 25) | 5.88 dB | pass | extracted core |
-| quiescent | 77.0757 uA at typical (at most 80) | 2.924 uA | pass | extracted core |
-| model_agreement | 12.6216 % at fast_hot (at most 20) | 7.378 % | pass | model and extracted core |
-| trim_record | -0.725299 mV at slow_cold (at least -1.2, at most 1.2) | 0.4747 mV | pass | model |
+| quiescent | 77.07603 uA at typical (at most 80) | 2.924 uA | pass | extracted core |
+| model_agreement | 12.6246 % at fast_hot (at most 20) | 7.375 % | pass | model and extracted core |
+| trim_record | -0.725301 mV at slow_cold (at least -1.2, at most 1.2) | 0.4747 mV | pass | model |
 | logic_bench | 0 at typical (at most 0) | 0 | pass | RTL |
 | logic_reset | 0 at typical (at most 0) | 0 | pass | RTL |
 | flow_violations | 0 at typical (at most 0) | 0 | pass | routed netlist |
 | flow_setup | 6.5481 ns at typical (at least 0) | 6.548 ns | pass | routed netlist |
 | flow_hold | 0.1591 ns at typical (at least 0) | 0.1591 ns | pass | routed netlist |
-| release_peak | 1.818361 V at slow_cold (at most 1.85) | 0.03164 V | pass | extracted core |
-| startup_peak | 1.814624 V at slow_cold (at most 1.85) | 0.03538 V | pass | extracted core |
-| release_hot_peak | 1.815434 V at fast_hot iload=0 (at most 1.85) | 0.03457 V | pass | extracted core |
-| release_hot_settled | 0.737 mV at fast_hot iload=0 (at least -20, at most 20) | 19.26 mV | pass | extracted core |
-| enoff_vout | 0.468 mV at fast_hot clock_stops=0 (at most 10) | 9.532 mV | pass | extracted core |
-| enoff_supply | 0.3431895 uA at fast_hot clock_stops=1 (at most 1) | 0.6568 uA | pass | extracted core |
-| gap_peak | 1.810433 V at slow_cold (at most 1.85) | 0.03957 V | pass | extracted core |
-| gap_output | 0.677 mV at typical (at least -20, at most 20) | 19.32 mV | pass | extracted core |
-| phase_margin_noload | 54.0426 deg at fast_hot iload=0 (at least 45) | 9.043 deg | pass | extracted core |
-| miller_cc1_margin | 66.2097 deg at fast_hot iload=0.005 (at least 45) | 21.21 deg | pass | extracted core |
+| release_peak | 1.818434 V at slow_cold (at most 1.85) | 0.03157 V | pass | extracted core |
+| startup_peak | 1.814625 V at slow_cold (at most 1.85) | 0.03538 V | pass | extracted core |
+| release_hot_peak | 1.815584 V at fast_hot iload=0 (at most 1.85) | 0.03442 V | pass | extracted core |
+| release_hot_settled | 0.736 mV at fast_hot iload=0 (at least -20, at most 20) | 19.26 mV | pass | extracted core |
+| enoff_vout | 0.44 mV at fast_hot clock_stops=0 (at most 10) | 9.56 mV | pass | extracted core |
+| enoff_supply | 0.3414198 uA at fast_hot clock_stops=1 (at most 1) | 0.6586 uA | pass | extracted core |
+| gap_peak | 1.819282 V at slow_cold (at most 1.85) | 0.03072 V | pass | extracted core |
+| gap_output | 1.598 mV at slow_cold (at least -20, at most 20) | 18.4 mV | pass | extracted core |
+| reenable_settle | 3.53748 us at slow_cold iload=0 off_time=2e-07 (at most 4) | 0.4625 us | pass | extracted core |
+| reenable_ready_error | 21.401 mV at slow_cold iload=0 off_time=2e-07 (at least -36, at most 36) | 14.6 mV | pass | extracted core |
+| reenable_ready_after | 21.81386 mV at slow_cold iload=0 off_time=5e-07 (at most 36) | 14.19 mV | pass | extracted core |
+| reenable_peak | 1.822324 V at slow_cold iload=0 off_time=2e-07 (at most 1.85) | 0.02768 V | pass | extracted core |
+| reenable_output | 0.701 mV at fast_hot iload=0 off_time=5e-07 (at least -20, at most 20) | 19.3 mV | pass | extracted core |
+| phase_margin_noload | 54.0423 deg at fast_hot iload=0 (at least 45) | 9.042 deg | pass | extracted core |
+| miller_cc1_margin | 66.2106 deg at fast_hot iload=0.005 (at least 45) | 21.21 deg | pass | extracted core |
 | miller_cc0_margin | 50.1626 deg at typical iload=0 (at least 45) | 5.163 deg | pass | extracted core |
-| dac_line_msb | 0.3893614 % at slow_cold (at most 1) | 0.6106 % | pass | extracted core |
-| trim_reltol | 1.01e-05 mV at typical (at most 0.02) | 0.01999 mV | pass | extracted core |
+| dac_line_msb | 0.3899193 % at slow_cold (at most 1) | 0.6101 % | pass | extracted core |
+| trim_reltol | 9.9e-06 mV at typical (at most 0.02) | 0.01999 mV | pass | extracted core |
 | n2_headroom | 1.010741 V at slow_cold (at least 0.5) | 0.5107 V | pass | extracted core |
-| ramp_end | 5.326 mV at slow_cold (at least -10, at most 10) | 4.674 mV | pass | extracted core |
-| ready_error_5ma | 12.378 mV at slow_cold (at least -36, at most 36) | 23.62 mV | pass | extracted core |
-| ready_after_5ma | 15.52658 mV at slow_cold (at most 36) | 20.47 mV | pass | extracted core |
-| ready_error_light | 4.908 mV at typical (at least -36, at most 36) | 31.09 mV | pass | extracted core |
-| ready_after_light | 4.907847 mV at typical (at most 36) | 31.09 mV | pass | extracted core |
+| ramp_end | 5.33 mV at slow_cold (at least -10, at most 10) | 4.67 mV | pass | extracted core |
+| ready_error_5ma | 12.375 mV at slow_cold (at least -36, at most 36) | 23.62 mV | pass | extracted core |
+| ready_after_5ma | 15.5284 mV at slow_cold (at most 36) | 20.47 mV | pass | extracted core |
+| ready_error_light | 4.919 mV at typical (at least -36, at most 36) | 31.08 mV | pass | extracted core |
+| ready_after_light | 4.919252 mV at typical (at most 36) | 31.08 mV | pass | extracted core |
 | stage1_gain | 41.89037 dB at slow_cold (at least 38) | 3.89 dB | pass | extracted core |
-| finite_gain | 0.09751229 mV at fast_hot sample 4 (at most 0.1) | 0.002488 mV | pass | extracted core |
-| threshold_gap | -0.18426 mV at slow_cold sample 12 (at least -0.1, at most 0.1) | -0.08426 mV | fail | extracted core |
-| clockstop_peak | 1.819188 V at slow_cold iload=0.0001 (at most 1.85) | 0.03081 V | pass | extracted core |
+| finite_gain | 0.09712474 mV at fast_hot sample 4 (at most 0.1) | 0.002875 mV | pass | extracted core |
+| threshold_gap | -0.174055 mV at slow_cold sample 2 (at least -0.1, at most 0.1) | -0.07405 mV | fail | extracted core |
+| clockstop_peak | 1.819251 V at slow_cold iload=0.0001 (at most 1.85) | 0.03075 V | pass | extracted core |
 | clockstop_ready | 0 at typical iload=0.0001 (at most 0) | 0 | pass | extracted core |
 | clockstop_soft | 0 at typical iload=0.0001 (at most 0) | 0 | pass | extracted core |
-| clockstop_output | 2.272 mV at fast_hot iload=0.0001 (at least -20, at most 20) | 17.73 mV | pass | extracted core |
+| clockstop_output | 2.273 mV at fast_hot iload=0.0001 (at least -20, at most 20) | 17.73 mV | pass | extracted core |
 | shifter_delay | 3.439044 ns at slow_cold (at most 5) | 1.561 ns | pass | schematic |
 | shifter_leakage | 0.1704246 nA at fast_hot (at most 0.3) | 0.1296 nA | pass | schematic |
 | shifter_leakage_nologic | 0.1198555 nA at fast_hot (at most 0.3) | 0.1801 nA | pass | schematic |
@@ -116,9 +121,9 @@ doc/datasheet.rst, gives the same figures by corner with their curves.
 | control_deadtime_fb | 4.9 ns at fast_hot (at least 2) | 2.9 ns | pass | schematic |
 | control_deadtime_ramp | 4.9 ns at fast_hot (at least 2) | 2.9 ns | pass | schematic |
 | control_leakage | 0.716595 nA at fast_hot (at most 3) | 2.283 nA | pass | schematic |
-| nologic_vout | 0.0310484 mV at fast_hot (at most 50) | 49.97 mV | pass | extracted core |
+| nologic_vout | 0.0001800152 mV at fast_hot (at most 50) | 50 mV | pass | extracted core |
 | nologic_controls | 0 at typical (at most 0) | 0 | pass | extracted core |
-| nologic_supply | 5.37511 nA at fast_hot (at most 1000) | 994.6 nA | pass | extracted core |
+| nologic_supply | 5.404586 nA at fast_hot (at most 1000) | 994.6 nA | pass | extracted core |
 | softstart_error | 0.756 mV at fast_hot (at least -10, at most 10) | 9.244 mV | pass | schematic |
 | softstart_error_temp | 1.668 mV at slow_cold temp=100 (at least -10, at most 10) | 8.332 mV | pass | schematic |
 | softstart_mismatch | 5.382 mV at fast_hot sample 7 (at least -10, at most 10) | 4.618 mV | pass | schematic |
@@ -175,15 +180,16 @@ The table lists the folders.
 
 ## 4. CPU time
 
-The `.ci/run` on a clean clone of commit f608738 took 22.0 min of wall
-time and 162 min of CPU (160 user, 2.4 system) on 8 cores, with no other
+The `.ci/run` on a clean clone of commit 3294fe9 took 51.5 min of wall
+time and 375 min of CPU (371 user, 3.4 system) on 8 cores, with no other
 run on the machine. Spread over 2 cores the same CPU time would take
-about 81 min; the run was not made on 2 cores. The sign-off's
-spec check took 1203 s of it. The model bench runs in about 1 min a
-corner (the extracted core's load step, the block simulations and the
-model's runs), the OpenROAD flow in about 2 min, and the planted faults
-of rimreg in 78 s. The run of d9d008f, before the model and the flow,
-had taken 38.9 min and about 298 CPU minutes on this kind of machine,
-with the same figures for every row they share. The trim runs took 188 of
-those minutes then; their share of the new run was not measured, and the
-difference between the two runs was not traced to a cause.
+about 188 min, over the aim of 120 min; the run was not made on 2 cores.
+The sign-off's spec check took 2753 s of it, and the planted faults of
+rimreg 242 s. Of the spec check's CPU time the 36 trim runs took 199 min
+(331 s each) and the 12 re-enable runs 43 min (213 s each). The faults
+ran the same benches as in the run of f608738, changed only by the
+discharge device, and took 78 s there, when the whole run took 22.0 min
+and 162 CPU minutes. This machine therefore ran about two to three times
+slower than that one, for a cause that was not traced. The model
+bench runs in about 1 min a corner on the faster machine, and the
+OpenROAD flow in about 2 min.
