@@ -1,4 +1,4 @@
-* reenable: a second enable after {off_time} of power-down at {iload}, vout still charged
+* reenable: a second enable after {off_time} of power-down at {iload}
 * ------------------------------------------------------------------------
 * The first burst runs from 0.5 to 4.5 us, 0.15 us past its ready. With
 * little load vout would keep most of its charge through the power-down,
