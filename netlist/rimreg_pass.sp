@@ -26,7 +26,7 @@ xcl   n2    clamp  vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 ad=0.58  a
 * vout is emptied whenever the pass gate is held, so every soft start
 * begins at 0 V with its ramp, whatever charge the load left on the
 * 200 pF. A local inverter keeps the load on the hold line unchanged.
-xdip  dg    hold_b vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xdip  dg    hold_b vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ minimum size, the discharge gate is about 30 fF
 xdin  dg    hold_b vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=1   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ L for leakage
 xdis  vout  dg     vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=0.5 ad=2.9   as=2.9   pd=20.6  ps=20.6   $ about 0.1 us into 200 pF at ss, -40 C and 3.0 V
 

@@ -46,7 +46,8 @@ build/signoff/rimreg_core/report.json`. The figures come from the
 runs ended SIGNOFF OPEN for rimreg (every failed item on the pending
 list, its three planted faults caught) and SIGNOFF PASS for rimreg_core.
 The commits after 3294fe9 change only documents, the pending list's
-wording, the re-enable deck's title line and one row's description. In the rimreg run every bench that holds the core
+wording, the re-enable deck's title line, one row's description and a
+device comment. In the rimreg run every bench that holds the core
 simulated its extraction; the tool labels those rows `schematic` in its
 row text, and its notes list the blocks that were simulated from SPICE
 (all but the core). Rows that fail are listed in `signoff/pending` with
