@@ -483,7 +483,8 @@ gives each step.
 hold (pass gate at vin, driver off, capacitors parked, output discharged)
 is formed in the vin domain as cal OR NOT en, so a power-down never waits
 for the clock. The discharge empties the 200 pF with a time constant of
-about 0.1 us, so every soft start begins at 0 V with its ramp, whatever
+about 0.1 us (slow_cold, bench ``reenable`` in the ``.ci/run`` of commit
+3294fe9), so every soft start begins at 0 V with its ramp, whatever
 charge a light load left on the output. An enable that follows a short
 power-down therefore keeps the timing and the ready band of a cold one,
 as the re-enable rows of section 4 give.
@@ -507,8 +508,9 @@ taken as a valid full-scale code. The logic does not flag it.
 With cal_skip high at the enable edge the search is skipped, and after
 the settle count the stored code is applied with the half unit steered.
 The soft start and wait then follow as after a search, so ready rises
-about 2.1 us after the enable edge. One run outside CI of bench
-``reenable`` with cal_skip high at the second enable (no load, 0.2 us off,
+about 2.1 us after the enable edge. One run outside CI of a copy of bench
+``reenable`` with cal_skip high at the second enable, on the circuit of
+commit 3294fe9 (no load, 0.2 us off,
 the three corners) gave ready 2.05 us after the enable edge and the output
 within 2 % of final after 1.73 us at most (design failures, item 37).
 

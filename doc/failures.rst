@@ -629,8 +629,7 @@ it is 0.17 per volt at typical once read in order.
 The soft start ramps the reference input from 0 V, which matches the
 output only when the load has emptied it during the power-down and the
 search. With no load or 20 uA it had not: after 0.2 to 0.5 us with en low
-vout still held 1.65 to 1.77 V at the second enable and more than 1.2 V
-at the end of the search. Through most of the ramp the divided vout sat
+vout still held 1.62 to 1.77 V at the second enable. Through most of the ramp the divided vout sat
 above the ramp, the amplifier held the pass device off, and the loop
 recovered only after the ramp had passed it, while the FSM's count ran
 on. At slow_cold with no load the enable took 5.34 to 5.63 us to stay
@@ -643,18 +642,20 @@ before the soft start, so no row saw the case.
 
 Fix: an NMOS in the pass block discharges vout while hold is high, that
 is while en is low or the search runs, with a time constant of about
-0.1 us at slow_cold. Every soft start then begins at 0 V, as after a long
+0.1 us at slow_cold (vout from 1.82 V to 0.64 V in the first 0.1 us
+after en falls, bench ``reenable`` in the CI run of 3294fe9). Every soft start then begins at 0 V, as after a long
 power-down, and the count that sets ready was already chosen for that
 start at the slowest corner. Starting the ramp from the divided vout
 instead was not taken, because the timing of each enable would then
 depend on the charge left on the output. With the discharge, a run of
 the same bench at the three corners (working tree of a79769e with the
 fix) gave at most 3.54 us to settle and vout at most 21.0 mV above final
-at the ready edge. Outside CI, one run each at ss_hot_3v0, ff_cold_3v6,
+at the ready edge. Outside CI, on the circuit of 3294fe9, one run each at ss_hot_3v0, ff_cold_3v6,
 ss_cold_3v0_rclow and ff_hot_3v6_rchigh (no load, 0.2 us off) gave at
 most 3.72 us and 30.2 mV after the ready edge (ss_hot_3v0, the slow
 start of failure 29), and a cal_skip re-enable at the three corners
-(no load, 0.2 us off) settled within 1.73 us with ready at 2.05 us.
+(a temporary copy of the deck with cal_skip high at the second enable,
+no load, 0.2 us off) settled within 1.73 us with ready at 2.05 us.
 In the clean-clone CI run of 3294fe9 every ``reenable`` row is met at
 the three corners, at most 3.54 us to settle, 21.4 mV at the ready edge
 and a peak of 1.822 V (slow_cold, no load). The same run moved the
