@@ -629,8 +629,9 @@ it is 0.17 per volt at typical once read in order.
 The soft start ramps the reference input from 0 V, which matches the
 output only when the load has emptied it during the power-down and the
 search. With no load or 20 uA it had not: after 0.2 to 0.5 us with en low
-vout still held 1.62 to 1.77 V at the second enable. Through most of the ramp the divided vout sat
-above the ramp, the amplifier held the pass device off, and the loop
+vout still held 1.62 to 1.77 V at the second enable. Through most of
+the ramp the divided vout sat above the ramp, the amplifier held the
+pass device off, and the loop
 recovered only after the ramp had passed it, while the FSM's count ran
 on. At slow_cold with no load the enable took 5.34 to 5.63 us to stay
 within 2 % of final, ready rose with vout 551 to 579 mV low, and vout
