@@ -17,7 +17,7 @@ vsup  vin   0     {vdd}
 vrs   vref  0     1.2
 vdiv  div   0     1.2
 
-* ---- bias: 1 uA from the supply-side mirror, as the regulator's input ----
+* ---- bias: 1 uA reference through a PMOS mirror, as in env.sp ----
 iref  bmir  0     1u
 xbm1  bmir  bmir  vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbm2  ibias bmir  vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

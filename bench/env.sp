@@ -22,6 +22,8 @@ vrs   vrefs 0     1.2
 rref  vrefs vref  5k
 
 * ---- 1 uA bias through a PMOS mirror on vin ----
+* The mirror is not cascoded, so its output follows the voltage across
+* xbm2 and runs above 1 uA at fast_hot.
 iref  bmir  0     1u
 xbm1  bmir  bmir  vbus vbus sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbm2  bout  bmir  vbus vbus sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

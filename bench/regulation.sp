@@ -2,7 +2,8 @@
 * regulation.sp    control levels of rimreg_analog in regulation
 * ------------------------------------------------------------------------
 * Enabled, released, half unit steered, trim code 0. The FSM is left out,
-* so these benches run without the clock.
+* so these benches run without the clock. No calibration stores gz here,
+* so it sits at the DC operating point that its off switches leave.
 
 vcal  cal  0 0
 veq   eq   0 0

@@ -110,11 +110,13 @@ The pins of the top cell rimreg are listed below.
 3. Operating conditions
 =======================
 
-Every figure of this datasheet was simulated within the conditions below.
-The three sign-off corners combine them as typical (tt, 3.3 V, 27 C, 1.8 V
-logic), slow_cold (ss, 3.0 V, -40 C, 1.62 V logic, high resistors and
-capacitors) and fast_hot (ff, 3.6 V, 100 C, 1.98 V logic, low resistors
-and capacitors).
+Every figure of this datasheet was simulated within the conditions below,
+except that the testbench's bias mirror supplies more than 1 uA at
+fast_hot (section 4). en must stay low until vin and vlogic are within
+their ranges below (section 6). The three sign-off corners combine them
+as typical (tt, 3.3 V, 27 C, 1.8 V logic), slow_cold (ss, 3.0 V, -40 C,
+1.62 V logic, high resistors and capacitors) and fast_hot (ff, 3.6 V,
+100 C, 1.98 V logic, low resistors and capacitors).
 
 .. list-table::
    :header-rows: 1
@@ -225,7 +227,7 @@ stretch row.
      - at least -1.2, at most 1.2
      - extracted core
    * - Trim range, smaller direction
-     - input-referred
+     - input-referred, testbench bias (above 1 uA at fast_hot)
      - 26.21
      - 26.21
      - 27.88
@@ -233,7 +235,7 @@ stretch row.
      - at least 20
      - extracted core
    * - Trim step, four lower bits
-     - input-referred
+     - input-referred, testbench bias (above 1 uA at fast_hot)
      - 0.8268
      - 0.8268
      - 0.8812
@@ -273,7 +275,7 @@ stretch row.
      - at least 45
      - extracted core
    * - Undershoot
-     - 0.1 to 5 mA in 1 us
+     - 0.1 to 5 mA in 1 us, block bench, testbench bias, gz at its DC operating point
      - 41.63
      - 52.51
      - 67.62
@@ -353,14 +355,14 @@ stretch row.
      - at most 80
      - extracted core
    * - Power-down current
-     - 100 C, en low
+     - 100 C, 6 to 7 us after en falls from a burst, still falling
      - 67.81
      - 68.83
      - 71.48
      - nA
      - at most 100, stretch
      - extracted core
-   * - Supply current 1 us after en falls
+   * - Supply current from 1 to 2 us after en falls (average)
      - from 5 mA
      - 0.2356
      - 0.2814
@@ -385,6 +387,13 @@ stretch row.
      - at least -1.2, at most 1.2
      - model
 
+The trim range and trim step grow with the bias current. The testbench's
+bias mirror supplies more than the 1 uA of section 3 at fast_hot, so at
+1 uA both are smaller than the table gives. The undershoot row comes from
+the block bench of the loop, in which the stage-2 auto-zero node gz sits
+at its DC operating point and not at the level that calibration stores
+there (section 5).
+
 5. Typical performance curves
 =============================
 
@@ -398,7 +407,11 @@ the same runs afresh).
 The load step of 0.1 to 5 mA and back with 1 us edges is shown first. The
 undershoot is the dip within the rising ramp. The dip after the falling
 edge at 10.3 us reaches 48 mV below the final value at fast_hot and is
-not a row of the sign-off.
+not a row of the sign-off. The curve and the undershoot row of section 4
+come from the block bench, with the testbench's bias and gz at its DC
+operating point. In the whole regulator after its calibration, with 1 uA
+of bias, the undershoot at fast_hot is larger than the table of section
+4 gives.
 
 .. image:: plots/loadstep.png
 
@@ -480,6 +493,11 @@ gives each step.
      - ready asserted, loop in regulation; 3.85 us from the enable edge in
        bench ``startup`` at every corner
 
+en must stay low until vin and vlogic are within their ranges of section
+3. A calibration that runs while vin is still rising fails: it stores a
+wrong code, the output then settles outside its band with ready high,
+and vout can rise far above 1.8 V during the ramp.
+
 hold (pass gate at vin, driver off, capacitors parked, output discharged)
 is formed in the vin domain as cal OR NOT en, so a power-down never waits
 for the clock. The discharge empties the 200 pF with a time constant of
@@ -516,9 +534,9 @@ within 2 % of final after 1.73 us at most (design failures, item 37).
 
 The stored code keeps its value in DAC current, so its input-referred value
 follows the trim step. The model gives a step of the four lower bits of
-0.8241 mV at -40 C and 0.8304 mV at 100 C (typical process, 3.3 V; run
-``signoff sim signoff/rimreg.toml model --corner typical --at
-temp=-40,100`` on commit 1b6e624), so a full-scale code moves by at most
+0.8241 mV at -40 C and 0.8304 mV at 100 C (typical process, 3.3 V,
+testbench bias; run ``signoff sim signoff/rimreg.toml model --corner
+typical --at temp=-40,100`` on commit 1b6e624), so a full-scale code moves by at most
 0.2 mV across the temperature range. The offset of the input pair itself
 also moves. Between the three corners of the mismatch run (process,
 supply and temperature together) the offset before trim of one sample
@@ -548,7 +566,8 @@ power-down figures.
      - Worst
      - Unit
      - Where
-   * - Supply current 1 us after en falls from 5 mA, clock running or stopped
+   * - Supply current from 1 to 2 us after en falls from 5 mA (average),
+       clock running or stopped
      - 0.341
      - uA
      - fast_hot
@@ -556,7 +575,8 @@ power-down figures.
      - 0.440
      - mV
      - fast_hot
-   * - Power-down current at 100 C (stretch, at most 100 nA)
+   * - Power-down current at 100 C, 6 to 7 us after en falls from a burst,
+       still falling (stretch, at most 100 nA)
      - 71.5
      - nA
      - ff, 3.6 V, 100 C
@@ -570,9 +590,11 @@ power-down figures.
      - fast_hot
 
 The figures come from the same ``.ci/run`` of commit 3294fe9, with the
-core on its extracted netlist. With vlogic at 0 V every level shifter
-reads as its inactive level, so the regulator stays powered down until
-the logic drives en.
+core on its extracted netlist. The two currents after en falls are
+averages over a window, read while they still fall. The datasheet gives
+no figure for the settled current. With vlogic at 0 V every level
+shifter reads as its inactive level, so the regulator stays powered down
+until the logic drives en.
 
 9. Layout
 =========

@@ -354,3 +354,9 @@ in the README's table unless another run is named.
      - met
      - vout discharged while hold is high (failure 37)
      - rows ``reenable_*``, no load and 20 uA
+   * - R26
+     - Datasheet conditions omit the testbench bias, the undershoot's
+       block bench, decaying supply currents and en before vin
+     - met
+     - conditions stated, en low until the supplies are in range
+     - datasheet sections 3 to 6 and 8

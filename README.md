@@ -136,6 +136,15 @@ doc/datasheet.rst, gives the same figures by corner with their curves.
 | softstart_hold | 0.02195306 mV at typical (at most 3) | 2.978 mV | pass | schematic |
 | core_span | 26.21054 mV at typical (at least 20) | 6.211 mV | pass | extracted core |
 
+trim_span and core_span are measured with the testbench's bias mirror,
+which supplies more than the 1 uA of the specification at fast_hot. The
+trim range grows with the bias current, so at 1 uA it is smaller than
+these rows give (the datasheet, section 4). undershoot comes from the
+block bench of the loop, with the same bias and the stage-2 auto-zero
+node gz at its DC operating point. In the whole regulator after its
+calibration, with 1 uA of bias, the undershoot at fast_hot is larger
+than that row gives.
+
 ## 2. Set-up
 
 The project needs these tools on the path: ngspice 45 with XSPICE, KLU,
