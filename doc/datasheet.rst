@@ -177,11 +177,12 @@ row, and typ is the value at typical (the median where the row has
 several there). Each figure comes from the ``.ci/run`` made on a clean
 clone of commit 3294fe9 and was written by ``python3
 tools/datasheet_table.py signoff/rimreg.toml
-build/signoff/rimreg/spec/values.csv``. The source column names what was
-simulated: the extracted core with every other block from its
-schematic, the model, or both. Sign-off limits are given where the row
-has one, and reported rows gate nothing. The power-down current is a
-stretch row.
+build/signoff/rimreg/spec/values.csv``. The ``.ci/run`` of commit
+ef61ce5, which differs from it only in comments, descriptions and
+documents, gave the same table. The source column names what was
+simulated: the extracted core with every other block from its schematic,
+the model, or both. Sign-off limits are given where the row has one, and
+reported rows gate nothing. The power-down current is a stretch row.
 
 .. list-table:: Electrical characteristics, CI run of commit 3294fe9
    :header-rows: 1

@@ -46,9 +46,10 @@ build/signoff/rimreg_core/report.json`. The figures come from the
 runs ended SIGNOFF OPEN for rimreg (every failed item on the pending
 list, its three planted faults caught) and SIGNOFF PASS for rimreg_core.
 The commits after 3294fe9 change only documents, the pending list's
-wording, the re-enable deck's title line, one row's description and a
-device comment. In the rimreg run every bench that holds the core
-simulated its extraction; the tool labels those rows `schematic` in its
+wording, comments of four decks and a device, two rows' descriptions and
+the datasheet table's Conditions text. The `.ci/run` on a clean clone of
+ef61ce5 gave the same figure in every row of this table. In the rimreg
+run every bench that holds the core simulated its extraction; the tool labels those rows `schematic` in its
 row text, and its notes list the blocks that were simulated from SPICE
 (all but the core). Rows that fail are listed in `signoff/pending` with
 their reasons; `threshold_gap` is out of reach after the three attempts
@@ -137,7 +138,7 @@ doc/datasheet.rst, gives the same figures by corner with their curves.
 | core_span | 26.21054 mV at typical (at least 20) | 6.211 mV | pass | extracted core |
 
 trim_span and core_span are measured with the testbench's bias mirror,
-which supplies more than the 1 uA of the specification at fast_hot. The
+which supplies more than the specification's 1 uA at fast_hot. The
 trim range grows with the bias current, so at 1 uA it is smaller than
 these rows give (the datasheet, section 4). undershoot comes from the
 block bench of the loop, with the same bias and the stage-2 auto-zero
@@ -200,6 +201,8 @@ rimreg 242 s. Of the spec check's CPU time the 36 trim runs took 199 min
 ran the same benches as in the run of f608738, changed only by the
 discharge device, and took 78 s there, when the whole run took 22.0 min
 and 162 CPU minutes. This machine therefore ran about two to three times
-slower than that one, for a cause that was not traced. The model
-bench runs in about 1 min a corner on the faster machine, and the
-OpenROAD flow in about 2 min.
+slower than that one, for a cause that was not traced. The `.ci/run` of
+ef61ce5 took 50.3 min of wall time and 365 min of CPU (361 user, 3.1
+system) on the same 8 cores, with a spec check of 2640 s and faults of
+273 s. The model bench runs in about 1 min a corner on the faster
+machine, and the OpenROAD flow in about 2 min.
