@@ -537,8 +537,8 @@ The stored code keeps its value in DAC current, so its input-referred value
 follows the trim step. The model gives a step of the four lower bits of
 0.8241 mV at -40 C and 0.8304 mV at 100 C (typical process, 3.3 V,
 testbench bias; run ``signoff sim signoff/rimreg.toml model --corner
-typical --at temp=-40,100`` on commit 1b6e624), so a full-scale code moves by at most
-0.2 mV across the temperature range. The offset of the input pair itself
+typical --at temp=-40,100`` on commit 1b6e624), so a full-scale code
+moves by at most 0.2 mV across the temperature range. The offset of the input pair itself
 also moves. Between the three corners of the mismatch run (process,
 supply and temperature together) the offset before trim of one sample
 moved by up to 0.81 mV (sample 12, the ``.ci/run`` of commit f608738).
