@@ -390,7 +390,9 @@ reported rows gate nothing. The power-down current is a stretch row.
 
 The trim range and trim step grow with the bias current. The testbench's
 bias mirror supplies more than the 1 uA of section 3 at fast_hot, so at
-1 uA both are smaller than the table gives. The undershoot row comes from
+1 uA both are smaller than the table gives. The mirror gave 1.25 uA into
+ibias at fast_hot (operating point of a copy of bench ``span`` with a
+current meter, commit 66fb83e). The undershoot row comes from
 the block bench of the loop, in which the stage-2 auto-zero node gz sits
 at its DC operating point and not at the level that calibration stores
 there (section 5).

@@ -628,39 +628,40 @@ it is 0.17 per volt at typical once read in order.
 
 The soft start ramps the reference input from 0 V, which matches the
 output only when the load has emptied it during the power-down and the
-search. With no load or 20 uA it had not: after 0.2 to 0.5 us with en low
-vout still held 1.62 to 1.77 V at the second enable. Through most of
+search. With no load or 20 uA it had not: after 0.2 to 0.5 us with en
+low vout still held 1.62 to 1.77 V at the second enable. Through most of
 the ramp the divided vout sat above the ramp, the amplifier held the
-pass device off, and the loop
-recovered only after the ramp had passed it, while the FSM's count ran
-on. At slow_cold with no load the enable took 5.34 to 5.63 us to stay
-within 2 % of final, ready rose with vout 551 to 579 mV low, and vout
-peaked at 1.92 to 1.94 V. At 20 uA ready rose 286 to 490 mV low, and at
-typical with no load and 0.2 us off it rose 39.9 mV high with a peak of
-1.853 V (bench ``reenable`` of commit a79769e, ``signoff sim`` at the
-three corners). The gap bench carries 0.1 mA, which empties the output
-before the soft start, so no row saw the case.
+pass device off, and the loop recovered only after the ramp had passed
+it, while the FSM's count ran on. At slow_cold with no load the enable
+took 5.34 to 5.63 us to stay within 2 % of final, ready rose with vout
+551 to 579 mV low, and vout peaked at 1.92 to 1.94 V. At 20 uA ready
+rose 286 to 490 mV low, and at typical with no load and 0.2 us off it
+rose 39.9 mV high with a peak of 1.853 V (bench ``reenable`` of commit
+a79769e, ``signoff sim`` at the three corners). The gap bench carries
+0.1 mA, which empties the output before the soft start, so no row saw
+the case.
 
 Fix: an NMOS in the pass block discharges vout while hold is high, that
-is while en is low or the search runs, with a time constant of about
-0.1 us at slow_cold (vout from 1.82 V to 0.64 V in the first 0.1 us
-after en falls, bench ``reenable`` in the CI run of 3294fe9). Every soft start then begins at 0 V, as after a long
-power-down, and the count that sets ready was already chosen for that
-start at the slowest corner. Starting the ramp from the divided vout
-instead was not taken, because the timing of each enable would then
-depend on the charge left on the output. With the discharge, a run of
-the same bench at the three corners (working tree of a79769e with the
-fix) gave at most 3.54 us to settle and vout at most 21.0 mV above final
-at the ready edge. Outside CI, on the circuit of 3294fe9, one run each at ss_hot_3v0, ff_cold_3v6,
-ss_cold_3v0_rclow and ff_hot_3v6_rchigh (no load, 0.2 us off) gave at
-most 3.72 us and 30.2 mV after the ready edge (ss_hot_3v0, the slow
-start of failure 29), and a cal_skip re-enable at the three corners
-(a temporary copy of the deck with cal_skip high at the second enable,
-no load, 0.2 us off) settled within 1.73 us with ready at 2.05 us.
-In the clean-clone CI run of 3294fe9 every ``reenable`` row is met at
-the three corners, at most 3.54 us to settle, 21.4 mV at the ready edge
-and a peak of 1.822 V (slow_cold, no load). The same run moved the
-mismatch rows of the search (``offset_trimmed`` -0.46 to 0.56 mV, against
--0.46 to 0.67 mV in the run of f608738, and ``threshold_gap`` -0.17 mV
-at worst with 11 samples outside in place of 10), which means that some
-searches found other codes; which decisions changed was not traced.
+is while en is low or the search runs, with a time constant of about 0.1
+us at slow_cold (vout from 1.82 V to 0.64 V in the first 0.1 us after en
+falls, bench ``reenable`` in the CI run of 3294fe9). Every soft start
+then begins at 0 V, as after a long power-down, and the count that sets
+ready was already chosen for that start at the slowest corner. Starting
+the ramp from the divided vout instead was not taken, because the timing
+of each enable would then depend on the charge left on the output. With
+the discharge, a run of the same bench at the three corners (working
+tree of a79769e with the fix) gave at most 3.54 us to settle and vout at
+most 21.0 mV above final at the ready edge. Outside CI, on the circuit
+of 3294fe9, one run each at ss_hot_3v0, ff_cold_3v6, ss_cold_3v0_rclow
+and ff_hot_3v6_rchigh (no load, 0.2 us off) gave at most 3.72 us and
+30.2 mV after the ready edge (ss_hot_3v0, the slow start of failure 29),
+and a cal_skip re-enable at the three corners (a temporary copy of the
+deck with cal_skip high at the second enable, no load, 0.2 us off)
+settled within 1.73 us with ready at 2.05 us. In the clean-clone CI run
+of 3294fe9 every ``reenable`` row is met at the three corners, at most
+3.54 us to settle, 21.4 mV at the ready edge and a peak of 1.822 V
+(slow_cold, no load). The same run moved the mismatch rows of the search
+(``offset_trimmed`` -0.46 to 0.56 mV, against -0.46 to 0.67 mV in the
+run of f608738, and ``threshold_gap`` -0.17 mV at worst with 11 samples
+outside in place of 10), which means that some searches found other
+codes; which decisions changed was not traced.

@@ -49,8 +49,8 @@ The commits after 3294fe9 change only documents, the pending list's
 wording, comments of four decks and a device, two rows' descriptions and
 the datasheet table's Conditions text. The `.ci/run` on a clean clone of
 ef61ce5 gave the same figure in every row of this table. In the rimreg
-run every bench that holds the core simulated its extraction; the tool labels those rows `schematic` in its
-row text, and its notes list the blocks that were simulated from SPICE
+run every bench that holds the core simulated its extraction; the tool
+labels those rows `schematic` in its row text, and its notes list the blocks that were simulated from SPICE
 (all but the core). Rows that fail are listed in `signoff/pending` with
 their reasons; `threshold_gap` is out of reach after the three attempts
 that its row names in doc/attempts/. The trim rows read the regulated
@@ -138,7 +138,9 @@ doc/datasheet.rst, gives the same figures by corner with their curves.
 | core_span | 26.21054 mV at typical (at least 20) | 6.211 mV | pass | extracted core |
 
 trim_span and core_span are measured with the testbench's bias mirror,
-which supplies more than the specification's 1 uA at fast_hot. The
+which supplies more than the specification's 1 uA at fast_hot (1.25 uA
+into ibias in a copy of bench span with a current meter, operating point
+at fast_hot, commit 66fb83e). The
 trim range grows with the bias current, so at 1 uA it is smaller than
 these rows give (the datasheet, section 4). undershoot comes from the
 block bench of the loop, with the same bias and the stage-2 auto-zero
